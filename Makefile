@@ -37,6 +37,7 @@ $(SEQ_LIB): $(RTL) | $(BUILD)
 	test -n "$(VLNGGEN)"
 	rm -rf $(BUILD)/vlnggen && mkdir -p $(BUILD)/vlnggen
 	cd $(BUILD)/vlnggen && ngspice $(VLNGGEN) $(abspath $(RTL)) > vlnggen.log 2>&1
+	test "$$(grep -o 'out_[a-z]*' $(BUILD)/vlnggen/_obj_dir/outputs.h | xargs)" = "out_word out_array"
 	mv $(BUILD)/vlnggen/.so $@
 
 $(BUILD):
