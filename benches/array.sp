@@ -1,0 +1,175 @@
+Hutsar unit-capacitor array trial levels, node parasitics and level drift
+* ------------------------------------------------------------------------------------------
+* array.sp    Array trial levels, parasitics and drift
+* ------------------------------------------------------------------------------------------
+
+.param tclk = 62.5n
+
+* ---- Supplies and reference ----------------------------------------------------------------
+Vsupply  vdd_src  0        {vdd}
+Rsupply  vdd_src  vdd      0.5
+Vref     vref_src 0        {vref}
+Rref     vref_src vref     200
+
+* ---- Clock, reset and decisions -----------------------------------------------------------
+* The first conversion drops every bit and the second keeps every bit. The clock stops low
+* after the edge that forms the second conversion's sixth trial stack, so that trial state
+* stays until the end of the run.
+Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+Bclk     hold_src 0        v = v(clk_src)*(time < {31.75*tclk} ? 1 : 0)
+Rclk     hold_src clk      50
+Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
+Rrst     rst_src  rst_n    1k
+Vcmp     cmp_src  0        pwl(0 0 {17.5*tclk} 0 {17.5*tclk + 0.2n} {vdd})
+Rcmp     cmp_src  cmp      1k
+
+* ---- Array and sequencer -------------------------------------------------------------------
+Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
++ ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
++ hutsar_array
+XCcomp   x        0        cparasitic C=25f
+
+Ain      [cmp rst_n clk] [dcmp drst dclk] seq_in
+Aseq [dcmp drst dclk] [den dd5 dd4 dd3 dd2 dd1 dd0 deoc dtrack dstrobe dctl29 dctl28 dctl27
++ dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18 dctl17 dctl16 dctl15 dctl14
++ dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4 dctl3 dctl2 dctl1 dctl0] seq
+Aout [dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18
++ dctl17 dctl16 dctl15 dctl14 dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4
++ dctl3 dctl2 dctl1 dctl0] [ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22 ctl21 ctl20 ctl19
++ ctl18 ctl17 ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2
++ ctl1 ctl0] seq_out
+
+.model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
+.model seq     d_cosim    (simulation="$ROOT/build/hutsar_seq.so" delay=1n)
+
+* ---- Array with every switch open, for parasitics and leakage ------------------------------
+* Each floating node is held by its own source at its level in the six-unit all-ones stack,
+* and the AC runs drive one node at a time with every other node at AC ground.
+Xopen    vref x_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 hutsar_array
+Vx       x_open   0        pwl(0 0.7875 {2*tclk} 0.7875 {2*tclk + 1n} 0 {4*tclk} 0 {6*tclk} 0.8) ac 0
+Vt1      xopen.t1 0        0.7875 ac 0
+Vt2      xopen.t2 0        0.3875 ac 0
+Vt3      xopen.t3 0        0.1875 ac 0
+Vt4      xopen.t4 0        0.0875 ac 0
+Vt5      xopen.t5 0        0.0375 ac 0
+Vt6      xopen.t6 0        0.0125 ac 0
+Vt7      xopen.t7 0        0.0125 ac 0
+Vb1      xopen.b1 0        0.3875 ac 0
+Vb2      xopen.b2 0        0.1875 ac 0
+Vb3      xopen.b3 0        0.0875 ac 0
+Vb4      xopen.b4 0        0.0375 ac 0
+Vb5      xopen.b5 0        0.0125 ac 0
+Vb6      xopen.b6 0        0      ac 0
+Vn1      xopen.n1 0        0.3875 ac 0
+Vn2      xopen.n2 0        0.1875 ac 0
+Vn3      xopen.n3 0        0.0875 ac 0
+Vn4      xopen.n4 0        0.0375 ac 0
+Vn5      xopen.n5 0        0.0125 ac 0
+
+.tran 0.1n 3.1u
+
+.control
+set num_threads=1
+save v(x) i(vx) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5) i(vt6) i(vt7) i(vb1) i(vb2)
++ i(vb3) i(vb4) i(vb5) i(vb6) i(vn1) i(vn2) i(vn3) i(vn4) i(vn5)
+
+* ---- Leakage into each stack node ---------------------------------------------------------
+op
+let leak_x = abs(i(vx) + i(vt1))*1e9
+echo "leak_x_na = $&leak_x"
+let leak_n1 = abs(i(vb1) + i(vn1) + i(vt2))*1e9
+echo "leak_n1_na = $&leak_n1"
+let leak_n2 = abs(i(vb2) + i(vn2) + i(vt3))*1e9
+echo "leak_n2_na = $&leak_n2"
+let leak_n3 = abs(i(vb3) + i(vn3) + i(vt4))*1e9
+echo "leak_n3_na = $&leak_n3"
+let leak_n4 = abs(i(vb4) + i(vn4) + i(vt5))*1e9
+echo "leak_n4_na = $&leak_n4"
+let leak_n5 = abs(i(vb5) + i(vn5) + i(vt6))*1e9
+echo "leak_n5_na = $&leak_n5"
+
+* ---- Node capacitance outside the own unit ------------------------------------------------
+* A plate's own unit is read as the current into the source on its other plate. Unit 7
+* has its bottom plate on VSS, so the unit read at unit 1 stands in for it.
+let omega = 2*pi*1e6
+alter @vt1[acmag] = 1
+ac lin 1 1meg 1meg
+let unit = imag(i(vb1))/omega
+alter @vt1[acmag] = 0
+foreach node x n1 n2 n3 n4 n5 t2 t3 t4 t5 t6 t7 b1 b2 b3 b4 b5 b6
+  alter @v$node[acmag] = 1
+  ac lin 1 1meg 1meg
+  let total = -imag(i(v$node))/omega
+  let own = 0
+  if $node = t7
+    let own = unit
+  end
+  foreach index 1 2 3 4 5 6
+    if $node = t$index
+      let own = imag(i(vb$index))/omega
+    end
+    if $node = b$index
+      let own = imag(i(vt$index))/omega
+    end
+  end
+  let share = (total - own)/unit*100
+  echo "share_$node""_pct = $&share"
+  alter @v$node[acmag] = 0
+end
+
+* ---- Conversions ---------------------------------------------------------------------------
+tran 0.1n 3.1u
+let tclk = 62.5e-9
+
+* X of the charge ramp on the open array, 0 to 0.8 V
+let start = 3.9*tclk
+let stop = 6.5*tclk
+meas tran x_charge integ i(vx) from=$&start to=$&stop
+let x_charge_fc = -x_charge*1e15
+echo "x_charge_fc = $&x_charge_fc"
+
+* Trial levels in the second half of each hold cycle 5+2k, which starts (6+2k) clocks into
+* the first conversion and 16 clocks later in the second. The second conversion never
+* reaches its cycle 15, but cycle 14 leaves the same switches closed.
+let settle = 0
+let k = 0
+repeat 6
+  let index = k + 1
+  let from = (6.5 + 2*k)*tclk
+  let to = (7 + 2*k)*tclk - 2e-9
+  let formed = (6 + 2*k)*tclk - 2e-9
+  meas tran zeros avg v(x) from=$&from to=$&to
+  meas tran zeros_end find v(x) at=$&to
+  meas tran zeros_formed find v(x) at=$&formed
+  let from = from + 16*tclk
+  let to = to + 16*tclk
+  let formed = formed + 16*tclk
+  meas tran ones avg v(x) from=$&from to=$&to
+  meas tran ones_end find v(x) at=$&to
+  meas tran ones_formed find v(x) at=$&formed
+  let level = ones*1000
+  let zero = zeros*1000
+  echo "level$&index""_mv = $&level"
+  echo "zero$&index""_mv = $&zero"
+  let change = abs(ones_end - ones_formed)*1000
+  if change > settle
+    let settle = change
+  end
+  let change = abs(zeros_end - zeros_formed)*1000
+  if change > settle
+    let settle = change
+  end
+  let k = k + 1
+end
+echo "settle_mv = $&settle"
+
+* ---- Level drift, six units stacked for 1 us ----------------------------------------------
+let begin = 33*tclk
+let end = begin + 1e-6
+meas tran drift_begin find v(x) at=$&begin
+meas tran drift_end find v(x) at=$&end
+let level_drift = abs(drift_end - drift_begin)*1000
+echo "level_drift_mv = $&level_drift"
+.endc
+.end

@@ -1,0 +1,125 @@
+* ------------------------------------------------------------------------------------------
+* conversion.inc    Five code-centre conversions of the whole converter
+* ------------------------------------------------------------------------------------------
+
+.include $ROOT/spice/hutsar_comp.spice
+.include $ROOT/spice/hutsar_adc.spice
+
+* ---- Supplies and reference ----------------------------------------------------------------
+* VREF comes from an off-block reference through 200 ohm with no decoupling, so the
+* precharge draws its whole charge through the source resistance.
+Vsupply  vdd_src  0        {vdd}
+Rsupply  vdd_src  vdd      0.5
+Vref     vref_src 0        {vref}
+Rref     vref_src vref     200
+
+* ---- Clock and reset -----------------------------------------------------------------------
+Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+Rclk     clk_src  clk      50
+Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
+Rrst     rst_src  rst_n    1k
+
+* ---- Input ---------------------------------------------------------------------------------
+* Each input steps from the far rail when tracking starts, and steps to the far rail again
+* once it is held, as a channel multiplexer would. The source resistance is the largest
+* allowed (5 kohm).
+.param t0 = {tclk}
+.param tc = {16*tclk}
+.param th = {t0 + 4*tclk + 10n}
+Vin      vin_src  0        pwl(
++ 0             0.8
++ {t0}          0.8      {t0 + 1n}          0.03125  {th}          0.03125  {th + 1n}          0.8
++ {t0 + tc}     0.8      {t0 + tc + 1n}     0.20625  {th + tc}     0.20625  {th + tc + 1n}     0.8
++ {t0 + 2*tc}   0.8      {t0 + 2*tc + 1n}   0.40625  {th + 2*tc}   0.40625  {th + 2*tc + 1n}   0
++ {t0 + 3*tc}   0        {t0 + 3*tc + 1n}   0.59375  {th + 3*tc}   0.59375  {th + 3*tc + 1n}   0
++ {t0 + 4*tc}   0        {t0 + 4*tc + 1n}   0.76875  {th + 4*tc}   0.76875  {th + 4*tc + 1n}   0 )
+Rin      vin_src  vin      5k
+
+* ---- Converter -----------------------------------------------------------------------------
+Xadc     vin vref clk rst_n d5 d4 d3 d2 d1 d0 eoc vdd 0 hutsar_adc
+Cd5      d5       0        10f
+Cd4      d4       0        10f
+Cd3      d3       0        10f
+Cd2      d2       0        10f
+Cd1      d1       0        10f
+Cd0      d0       0        10f
+Ceoc     eoc      0        10f
+
+.csparam tclk = {tclk}
+.tran 0.1n {t0 + 5*tc + 2*tclk}
+
+.control
+set num_threads=1
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(vdd) v(vdd_src) v(vref_src) i(vsupply) i(vref)
++ v(xadc.xarray.t1) v(xadc.xarray.t2) v(xadc.xarray.t3) v(xadc.xarray.t4) v(xadc.xarray.t5)
++ v(xadc.xarray.t6) v(xadc.xarray.b1) v(xadc.xarray.b2) v(xadc.xarray.b3) v(xadc.xarray.b4)
++ v(xadc.xarray.b5) v(xadc.xarray.b6)
+run
+
+* ---- Codes ---------------------------------------------------------------------------------
+* A conversion's code is read in the cycle after its end of conversion edge.
+let tc = 16*tclk
+let expected = vector(5)
+let expected[0] = 2
+let expected[1] = 16
+let expected[2] = 32
+let expected[3] = 47
+let expected[4] = 61
+let worst = 0
+let n = 0
+repeat 5
+  let t = tclk + (n + 1)*tc + 0.5*tclk
+  let code = 0
+  meas tran level5 find v(d5) at=$&t
+  meas tran level4 find v(d4) at=$&t
+  meas tran level3 find v(d3) at=$&t
+  meas tran level2 find v(d2) at=$&t
+  meas tran level1 find v(d1) at=$&t
+  meas tran level0 find v(d0) at=$&t
+  meas tran supply find v(vdd) at=$&t
+  let code = 32*(level5 > supply/2) + 16*(level4 > supply/2) + 8*(level3 > supply/2)
+  let code = code + 4*(level2 > supply/2) + 2*(level1 > supply/2) + (level0 > supply/2)
+  let index = n + 1
+  echo "code$&index = $&code"
+  let error = abs(code - expected[n])
+  if error > worst
+    let worst = error
+  end
+  let n = n + 1
+end
+echo "code_error_lsb = $&worst"
+
+* ---- Power over the third conversion -------------------------------------------------------
+let start = tclk + 2*tc
+let stop = tclk + 3*tc
+meas tran supply_charge integ i(vsupply) from=$&start to=$&stop
+meas tran reference_charge integ i(vref) from=$&start to=$&stop
+meas tran supply_mean avg v(vdd_src) from=$&start to=$&stop
+meas tran reference_mean avg v(vref_src) from=$&start to=$&stop
+let power = -(supply_charge*supply_mean + reference_charge*reference_mean)/tc*1e6
+echo "power_uw = $&power"
+
+* ---- Trial levels and units of the code-61 conversion --------------------------------------
+* X is read at the end of each hold cycle 5+2k, and trial unit k+1 at the end of the
+* cycle before it joins the stack (3+2k) and of the cycle that forms the stack (4+2k).
+let begin = tclk + 4*tc
+let k = 0
+repeat 6
+  let index = k + 1
+  let t = begin + (6 + 2*k)*tclk - 2n
+  meas tran trial find v(xadc.x) at=$&t
+  let trial_mv = trial*1000
+  echo "level61_{$&index}_mv = $&trial_mv"
+  let before = begin + (4 + 2*k)*tclk - 2n
+  let after = begin + (5 + 2*k)*tclk - 2n
+  meas tran top_before find v(xadc.xarray.t$&index) at=$&before
+  meas tran top_after find v(xadc.xarray.t$&index) at=$&after
+  meas tran bottom_before find v(xadc.xarray.b$&index) at=$&before
+  meas tran bottom_after find v(xadc.xarray.b$&index) at=$&after
+  let unit_before = (top_before - bottom_before)*1000
+  let unit_after = (top_after - bottom_after)*1000
+  echo "unit{$&index}_before_mv = $&unit_before"
+  echo "unit{$&index}_after_mv = $&unit_after"
+  let k = k + 1
+end
+.endc

@@ -1,0 +1,8 @@
+Hutsar conversion of the five code-centre inputs at 1 MS/s
+* ------------------------------------------------------------------------------------------
+* convert.sp    Whole converter at 16 MHz clock
+* ------------------------------------------------------------------------------------------
+
+.param tclk = 62.5n
+.include conversion.inc
+.end

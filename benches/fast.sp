@@ -1,0 +1,8 @@
+Hutsar conversion of the five code-centre inputs at 2 MS/s
+* ------------------------------------------------------------------------------------------
+* fast.sp    Whole converter at 32 MHz clock
+* ------------------------------------------------------------------------------------------
+
+.param tclk = 31.25n
+.include conversion.inc
+.end
