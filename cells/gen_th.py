@@ -46,25 +46,25 @@ PORTS = [("ipin", "VIN"), ("opin", "VH"), ("ipin", "TRACK"), ("iopin", "VDD"), (
 # and its dummies come from one edge and not from two wires of unequal length.
 DEVICES = [
     # phase inverters
-    mos("pmos", "MHP", "HOLD", "TRACK", "VDD", "1u", "0.13u",
-        "HOLD rises in 0.1 ns into the main PMOS and dummy NMOS gates"),
-    mos("nmos", "MHN", "HOLD", "TRACK", "VSS", "0.5u", "0.13u",
-        "HOLD falls in 0.1 ns, 20 fF of gates"),
-    mos("pmos", "MOP", "ON", "HOLD", "VDD", "1u", "0.13u",
-        "ON follows HOLD within 50 ps, so the NMOS and PMOS open together"),
-    mos("nmos", "MON", "ON", "HOLD", "VSS", "0.5u", "0.13u",
-        "ON falls in 0.1 ns, 20 fF of gates"),
+    mos("pmos", "MHP", "HOLD", "TRACK", "VDD", "2u", "0.13u",
+        "HOLD rises in about 0.2 ns into 70 fF of MSP and MDN gates"),
+    mos("nmos", "MHN", "HOLD", "TRACK", "VSS", "1u", "0.13u",
+        "HOLD falls as fast as it rises"),
+    mos("pmos", "MOP", "ON", "HOLD", "VDD", "2u", "0.13u",
+        "ON follows HOLD within 0.1 ns, so both halves of the switch open together"),
+    mos("nmos", "MON", "ON", "HOLD", "VSS", "1u", "0.13u",
+        "ON falls as fast as it rises, 40 fF of MSN and MDP gates"),
 
     # switch
-    mos("nmos", "MSN", "VIN", "ON", "VH", "4u", "0.13u",
-        "with MSP under 3 kohm at ss_cold, 0.55 V, for 250 ns tracking through 5 kohm into 4 pF"),
-    mos("pmos", "MSP", "VIN", "HOLD", "VH", "8u", "0.13u",
-        "twice MSN, carries the top of the range"),
+    mos("nmos", "MSN", "VIN", "ON", "VH", "2u", "0.13u",
+        "short L has the kit's highest Vth, 5 nA/um off at ff_hot, so 2 um keeps the hold leak near 10 nA"),
+    mos("pmos", "MSP", "VIN", "HOLD", "VH", "16u", "0.5u",
+        "L 0.5 um lowers |Vth| (reverse short-channel effect) for 0.5 to 0.8 V at ss_cold; off by 0.5 V in hold"),
 
     # dummies, half size, shorted
-    mos("nmos", "MDN", "VH", "HOLD", "VH", "2u", "0.13u",
+    mos("nmos", "MDN", "VH", "HOLD", "VH", "1u", "0.13u",
         "half of MSN, takes back the channel charge that MSN leaves on VH"),
-    mos("pmos", "MDP", "VH", "ON", "VH", "4u", "0.13u",
+    mos("pmos", "MDP", "VH", "ON", "VH", "8u", "0.5u",
         "half of MSP, takes back the channel charge that MSP leaves on VH"),
 
     # hold capacitor
