@@ -13,11 +13,10 @@ Rref     vref_src vref     200
 
 * ---- Clock, reset and decisions -----------------------------------------------------------
 * The first conversion drops every bit and the second keeps every bit. The clock stops low
-* after the edge that forms the second conversion's sixth trial stack, so that trial state
-* stays until the end of the run.
-Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
-Bclk     hold_src 0        v = v(clk_src)*(time < {31.75*tclk} ? 1 : 0)
-Rclk     hold_src clk      50
+* after its 33rd pulse, which starts cycle 15 of the second conversion. Cycle 15 keeps the
+* sixth trial stack.
+Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk} 33)
+Rclk     clk_src  clk      50
 Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
 Rrst     rst_src  rst_n    1k
 Vcmp     cmp_src  0        pwl(0 0 {17.5*tclk} 0 {17.5*tclk + 0.2n} {vdd})
@@ -67,7 +66,7 @@ Vn3      xopen.n3 0        0.0875 ac 0
 Vn4      xopen.n4 0        0.0375 ac 0
 Vn5      xopen.n5 0        0.0125 ac 0
 
-.tran 0.1n 3.1u
+.tran 0.1n {33.5*tclk}
 
 .control
 set num_threads=1
@@ -90,36 +89,41 @@ let leak_n5 = abs(i(vb5) + i(vn5) + i(vt6))*1e9
 echo "leak_n5_na = $&leak_n5"
 
 * ---- Node capacitance outside the own unit ------------------------------------------------
-* A plate's own unit is read as the current into the source on its other plate. Unit 7
-* has its bottom plate on VSS, so the unit read at unit 1 stands in for it.
-let omega = 2*pi*1e6
+* Each node is driven alone at 1 MHz with every other node at AC ground. A plate's own unit
+* is read as the current into the source on its other plate and taken off; unit 7 has its
+* bottom plate on VSS, so the unit read at unit 1 stands in for it.
 alter @vt1[acmag] = 1
 ac lin 1 1meg 1meg
-let unit = imag(i(vb1))/omega
+let unit = imag(i(vb1))/(2*pi*1e6)
+set unit = "$&unit"
 alter @vt1[acmag] = 0
-foreach node x n1 n2 n3 n4 n5 t2 t3 t4 t5 t6 t7 b1 b2 b3 b4 b5 b6
-  alter @v$node[acmag] = 1
+foreach node x n1 n2 n3 n4 n5
+  alter @v{$node}[acmag] = 1
   ac lin 1 1meg 1meg
-  let total = -imag(i(v$node))/omega
-  let own = 0
-  if $node = t7
-    let own = unit
-  end
-  foreach index 1 2 3 4 5 6
-    if $node = t$index
-      let own = imag(i(vb$index))/omega
-    end
-    if $node = b$index
-      let own = imag(i(vt$index))/omega
-    end
-  end
-  let share = (total - own)/unit*100
-  echo "share_$node""_pct = $&share"
-  alter @v$node[acmag] = 0
+  let share = -imag(i(v$node))/(2*pi*1e6)/$unit*100
+  echo "share_{$node}_pct = $&share"
+  alter @v{$node}[acmag] = 0
 end
+foreach index 1 2 3 4 5 6
+  alter @vt{$index}[acmag] = 1
+  ac lin 1 1meg 1meg
+  let share = -imag(i(vt$index) + i(vb$index))/(2*pi*1e6)/$unit*100
+  echo "share_t{$index}_pct = $&share"
+  alter @vt{$index}[acmag] = 0
+  alter @vb{$index}[acmag] = 1
+  ac lin 1 1meg 1meg
+  let share = -imag(i(vb$index) + i(vt$index))/(2*pi*1e6)/$unit*100
+  echo "share_b{$index}_pct = $&share"
+  alter @vb{$index}[acmag] = 0
+end
+alter @vt7[acmag] = 1
+ac lin 1 1meg 1meg
+let share = -imag(i(vt7))/(2*pi*1e6)/$unit*100 - 100
+echo "share_t7_pct = $&share"
+alter @vt7[acmag] = 0
 
 * ---- Conversions ---------------------------------------------------------------------------
-tran 0.1n 3.1u
+tran 0.1n 2.094u
 let tclk = 62.5e-9
 
 * X of the charge ramp on the open array, 0 to 0.8 V
@@ -150,8 +154,8 @@ repeat 6
   meas tran ones_formed find v(x) at=$&formed
   let level = ones*1000
   let zero = zeros*1000
-  echo "level$&index""_mv = $&level"
-  echo "zero$&index""_mv = $&zero"
+  echo "level{$&index}_mv = $&level"
+  echo "zero{$&index}_mv = $&zero"
   let change = abs(ones_end - ones_formed)*1000
   if change > settle
     let settle = change
@@ -164,12 +168,5 @@ repeat 6
 end
 echo "settle_mv = $&settle"
 
-* ---- Level drift, six units stacked for 1 us ----------------------------------------------
-let begin = 33*tclk
-let end = begin + 1e-6
-meas tran drift_begin find v(x) at=$&begin
-meas tran drift_end find v(x) at=$&end
-let level_drift = abs(drift_end - drift_begin)*1000
-echo "level_drift_mv = $&level_drift"
 .endc
 .end

@@ -1,4 +1,4 @@
-Hutsar held input drift, tracking and pedestal of the track-and-hold
+Hutsar held input drift, tracking, pedestal and generated level drift
 * ------------------------------------------------------------------------------------------
 * drift.sp    Hold drift, track settling and pedestal
 * ------------------------------------------------------------------------------------------
@@ -45,11 +45,46 @@ Rin      vin_src  vin      5k
 Xth      vin      vh       track    vdd      0        hutsar_th
 XCinp    vh       0        cparasitic C=30f
 
+* ==== Array =================================================================================
+
+* ---- Reference, clock and decisions --------------------------------------------------------
+* One conversion keeps every bit. The clock stops low after its 17th pulse, which starts
+* cycle 15, so the six-unit stack of the last trial is then held for the rest of the run.
+.param tclk = 62.5n
+Vref     vref_src 0        {vref}
+Rref     vref_src vref     200
+Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk} 17)
+Rclk     clk_src  clk      50
+Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
+Rrst     rst_src  rst_n    1k
+Vcmp     cmp_src  0        {vdd}
+Rcmp     cmp_src  cmp      1k
+
+* ---- Array and sequencer -------------------------------------------------------------------
+Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
++ ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
++ hutsar_array
+XCcomp   x        0        cparasitic C=25f
+
+Ain      [cmp rst_n clk] [dcmp drst dclk] seq_in
+Aseq [dcmp drst dclk] [den dd5 dd4 dd3 dd2 dd1 dd0 deoc dtrack dstrobe dctl29 dctl28 dctl27
++ dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18 dctl17 dctl16 dctl15 dctl14
++ dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4 dctl3 dctl2 dctl1 dctl0] seq
+Aout [dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18
++ dctl17 dctl16 dctl15 dctl14 dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4
++ dctl3 dctl2 dctl1 dctl0] [ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22 ctl21 ctl20 ctl19
++ ctl18 ctl17 ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2
++ ctl1 ctl0] seq_out
+
+.model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
+.model seq     d_cosim    (simulation="$ROOT/build/hutsar_seq.so" delay=1n)
+
 .tran 0.1n 4870n
 
 .control
 set num_threads=1
-save v(vh) v(vin_src)
+save v(vh) v(vin_src) v(x)
 run
 
 * ==== Track-and-hold ========================================================================
@@ -121,6 +156,23 @@ if failed = 0
   let worst = vecmax(error)
   echo "pedestal_span_mv = $&span"
   echo "track_error_mv = $&worst"
+end
+
+* ==== Array =================================================================================
+
+* ---- Level drift, six units stacked for 1 us -----------------------------------------------
+* The stack is read 10 ns after cycle 15 starts and 1 us later.
+let begin = 17*62.5n + 10n
+let end = begin + 1u
+let stack_begin = -9
+let stack_end = -9
+meas tran stack_begin find v(x) at=$&begin
+meas tran stack_end find v(x) at=$&end
+if stack_begin > -8 and stack_end > -8
+  let level_drift = abs(stack_end - stack_begin)*1000
+  let level_mv = stack_begin*1000
+  echo "level_stacked_mv = $&level_mv"
+  echo "level_drift_mv = $&level_drift"
 end
 .endc
 

@@ -30,6 +30,12 @@ JOIN_DEFAULT_UM = 70
 CHAIN_UM = 40
 X_UM = 100
 
+# ---- Lift compensation -----------------------------------------------------------------------
+
+# X gets a fixed charge once the trials begin, which lifts every stack of m units by m times
+# its share of Cu and so offsets the charge that the lifted floating nodes draw.
+LIFT_SIDE_UM = 3.6
+
 # ---- Switch sizes --------------------------------------------------------------------------
 
 CHAIN_N = ("2u", "0.3u")
@@ -207,6 +213,21 @@ def build():
             p_size = SHARE_HIGH_P if unit == 1 else CHAIN_P
             gate(sheet, x, y, name, f"T{unit}", f"T{unit + 1}", on, on_b, CHAIN_N, p_size,
                  "sharing tau with two grounds in series")
+
+    # ---- Lift compensation: X is lifted while reset, pre and share1 are all off
+    y = len(CONTROLS) * 300
+    lift_stack = ("lift_p1", "lift_p2")
+    sheet.mos(0, y, PMOS, "Mlift_p1", lift_stack[0], "reset_on", "VREF", "VREF", ("0.6u", "0.13u"),
+              "series NOR, rises within a cycle")
+    sheet.mos(300, y, PMOS, "Mlift_p2", lift_stack[1], "pre_on", lift_stack[0], "VREF",
+              ("0.6u", "0.13u"), "series NOR, rises within a cycle")
+    sheet.mos(600, y, PMOS, "Mlift_p3", "lift", "share1_on", lift_stack[1], "VREF", ("0.6u", "0.13u"),
+              "series NOR, rises within a cycle")
+    for index, control in enumerate(["reset_on", "pre_on", "share1_on"]):
+        sheet.mos(900 + index * 300, y, NMOS, f"Mlift_n{index + 1}", "lift", control, "VSS", "VSS",
+                  ("0.3u", "0.13u"), "minimum")
+    sheet.capacitor(1900, y, MIM, "Clift", "X", "lift", LIFT_SIDE_UM,
+                    "lift charge, tuned for the all-ones trial levels at tt")
 
     header = [
         "v {xschem version=3.4.6 file_version=1.2}",
