@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# comparator_cells.py    Types out the preamp and latch schematics
+# ------------------------------------------------------------------------------------------
+
+import pathlib
+
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+KIT = "sg13g2_pr/"
+
+# ---- Pin offsets of the kit symbols --------------------------------------------------------
+
+PINS = {
+    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
+    "cpara": {"c0": (0, -30), "c1": (0, 30)},
+}
+STUBS = {"D": (0, -20), "S": (0, 20), "G": (-20, 0), "B": (30, 0),
+         "P": (0, -20), "M": (0, 20), "c0": (0, -20), "c1": (0, 20)}
+SYMBOLS = {"nmos": "sg13_lv_nmos.sym", "pmos": "sg13_lv_pmos.sym",
+           "rppd": "rppd.sym", "cpara": "cap_cpara.sym"}
+
+
+def mos(kind, name, d, g, s, w, l, ng, note):
+    bulk = "VSS" if kind == "nmos" else "VDD"
+    pins = {"D": d, "G": g, "S": s, "B": bulk}
+    attrs = f"name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_lv_{kind}\nspiceprefix=X"
+    return kind, pins, attrs, note
+
+
+def rppd(name, plus, minus, l, bends, note):
+    attrs = (f"name={name}\nw=0.5e-6\nl={l}\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb={bends}\nm=1")
+    return "rppd", {"P": plus, "M": minus}, attrs, note
+
+
+def wire(name, node, value, note):
+    return "cpara", {"c0": node, "c1": "VSS"}, f"name={name} model=cparasitic C={value} spiceprefix=X", note
+
+
+# ---- Preamplifier --------------------------------------------------------------------------
+
+PREAMP_PORTS = [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"),
+                ("ipin", "EN"), ("iopin", "VDD"), ("iopin", "VSS")]
+
+PREAMP = [
+    mos("pmos", "MENP", "ENB", "EN", "VDD", "0.6u", "0.13u", 1, "EN inverter, minimum size"),
+    mos("nmos", "MENN", "ENB", "EN", "VSS", "0.3u", "0.13u", 1, "EN inverter, minimum size"),
+    mos("pmos", "MSW", "RT", "ENB", "VDD", "1u", "0.13u", 1,
+        "bias switch, under 1 mV drop at 2.5 uA"),
+    rppd("RTOP", "RT", "VR", "128e-6", 3, "with RBOT sets 2.5 uA at tt"),
+    rppd("RBOT", "VR", "NB", "156e-6", 0,
+         "puts VR 0.2 V above the NMOS Vgs, where the NMOS pair is on"),
+    mos("nmos", "MB1", "NB", "NB", "VSS", "2u", "2u", 1, "reference diode, long L for mirror accuracy"),
+    mos("nmos", "MOFFN", "NB", "ENB", "VSS", "0.3u", "0.13u", 1, "holds NB low when off"),
+    mos("nmos", "MB2", "PB", "NB", "VSS", "2u", "2u", 1, "copies the reference to the PMOS mirror"),
+    mos("pmos", "MB3", "PB", "PB", "VDD", "2u", "2u", 1, "PMOS reference diode, matches MTP fingers"),
+    mos("pmos", "MOFFP", "PB", "EN", "VDD", "0.3u", "0.13u", 1, "holds PB high when off"),
+    mos("nmos", "MTN", "TN", "NB", "VSS", "6u", "2u", 3, "NMOS tail, 3x reference (7.5 uA)"),
+    mos("pmos", "MTP", "TP", "PB", "VDD", "6u", "2u", 3, "PMOS tail, 3x reference (7.5 uA)"),
+    mos("pmos", "MS", "VSS", "VR", "TP", "10u", "0.5u", 2,
+        "steers the PMOS tail to ground above VR, so the loads never carry both tails at the top"),
+    mos("nmos", "MN1", "OUTN", "INP", "TN", "12u", "0.5u", 2,
+        "6 um2 for 2.2 mV pair sigma, W/L 24 for weak inversion"),
+    mos("nmos", "MN2", "OUTP", "INN", "TN", "12u", "0.5u", 2,
+        "6 um2 for 2.2 mV pair sigma, W/L 24 for weak inversion"),
+    mos("pmos", "MP1", "B1", "INP", "TP", "10u", "0.5u", 2,
+        "5 um2 for 1.4 mV pair sigma, W/L 20 for gain at the bottom"),
+    mos("pmos", "MP2", "B2", "INN", "TP", "10u", "0.5u", 2,
+        "5 um2 for 1.4 mV pair sigma, W/L 20 for gain at the bottom"),
+    mos("nmos", "MD1", "B1", "B1", "VSS", "16u", "1u", 2,
+        "weak inversion keeps B1 low for PMOS headroom at 12.5 mV, 16 um2 for matching"),
+    mos("nmos", "MM1", "OUTP", "B1", "VSS", "16u", "1u", 2, "folds the PMOS pair current, matches MD1"),
+    mos("nmos", "MD2", "B2", "B2", "VSS", "16u", "1u", 2,
+        "weak inversion keeps B2 low for PMOS headroom at 12.5 mV, 16 um2 for matching"),
+    mos("nmos", "MM2", "OUTN", "B2", "VSS", "16u", "1u", 2, "folds the PMOS pair current, matches MD2"),
+    rppd("RLP", "VDD", "OUTP", "150e-6", 0, "gain 6 at ss_cold with 3.75 uA a side"),
+    rppd("RLN", "VDD", "OUTN", "150e-6", 0, "gain 6 at ss_cold with 3.75 uA a side"),
+    wire("CWP", "INP", "2f", "input wire"),
+    wire("CWN", "INN", "2f", "input wire"),
+    wire("CWB1", "B1", "2f", "fold wire"),
+    wire("CWB2", "B2", "2f", "fold wire"),
+    wire("CWOP", "OUTP", "3f", "output wire"),
+    wire("CWON", "OUTN", "3f", "output wire"),
+]
+
+# ---- StrongARM latch -----------------------------------------------------------------------
+
+LATCH_PORTS = [("ipin", "INP"), ("ipin", "INN"), ("ipin", "STROBE"), ("opin", "Q"),
+               ("opin", "QB"), ("iopin", "VDD"), ("iopin", "VSS")]
+
+
+def inverter(name, out, inp, wp, wn, note):
+    return [mos("pmos", name + "P", out, inp, "VDD", wp, "0.13u", 1, note),
+            mos("nmos", name + "N", out, inp, "VSS", wn, "0.13u", 1, note)]
+
+
+LATCH = [
+    mos("nmos", "MT", "TL", "STROBE", "VSS", "2u", "0.13u", 2, "clocked tail, sub-ns decision at ss"),
+    mos("nmos", "M1", "X1", "INP", "TL", "4u", "0.5u", 2,
+        "2 um2 for 3.9 mV pair sigma, divided by the preamp gain"),
+    mos("nmos", "M2", "X2", "INN", "TL", "4u", "0.5u", 2,
+        "2 um2 for 3.9 mV pair sigma, divided by the preamp gain"),
+    mos("nmos", "M3", "O1", "O2", "X1", "1u", "0.13u", 1, "cross-coupled NMOS"),
+    mos("nmos", "M4", "O2", "O1", "X2", "1u", "0.13u", 1, "cross-coupled NMOS"),
+    mos("pmos", "M5", "O1", "O2", "VDD", "1u", "0.13u", 1, "cross-coupled PMOS"),
+    mos("pmos", "M6", "O2", "O1", "VDD", "1u", "0.13u", 1, "cross-coupled PMOS"),
+    mos("pmos", "MR1", "O1", "STROBE", "VDD", "0.5u", "0.13u", 1, "reset to VDD"),
+    mos("pmos", "MR2", "O2", "STROBE", "VDD", "0.5u", "0.13u", 1, "reset to VDD"),
+    mos("pmos", "MR3", "X1", "STROBE", "VDD", "0.5u", "0.13u", 1, "reset to VDD, clears X1 memory"),
+    mos("pmos", "MR4", "X2", "STROBE", "VDD", "0.5u", "0.13u", 1, "reset to VDD, clears X2 memory"),
+    *inverter("IA", "I1", "O1", "0.5u", "0.3u",
+              "two inverters per side keep the SR state off O1 and O2"),
+    *inverter("IB", "I2", "O2", "0.5u", "0.3u",
+              "two inverters per side keep the SR state off O1 and O2"),
+    *inverter("JA", "SN", "I1", "0.5u", "0.3u", "second isolation stage"),
+    *inverter("JB", "RN", "I2", "0.5u", "0.3u", "second isolation stage"),
+    mos("pmos", "SA1", "QI", "SN", "VDD", "0.5u", "0.13u", 1, "NAND set side"),
+    mos("pmos", "SA2", "QI", "QBI", "VDD", "0.5u", "0.13u", 1, "NAND set side"),
+    mos("nmos", "SA3", "QI", "SN", "SA", "0.5u", "0.13u", 1, "NAND set side"),
+    mos("nmos", "SA4", "SA", "QBI", "VSS", "0.5u", "0.13u", 1, "NAND set side"),
+    mos("pmos", "SB1", "QBI", "RN", "VDD", "0.5u", "0.13u", 1, "NAND reset side"),
+    mos("pmos", "SB2", "QBI", "QI", "VDD", "0.5u", "0.13u", 1, "NAND reset side"),
+    mos("nmos", "SB3", "QBI", "RN", "SB", "0.5u", "0.13u", 1, "NAND reset side"),
+    mos("nmos", "SB4", "SB", "QI", "VSS", "0.5u", "0.13u", 1, "NAND reset side"),
+    *inverter("BA", "QD", "QI", "0.6u", "0.3u", "output buffer, first stage"),
+    *inverter("BB", "QBD", "QBI", "0.6u", "0.3u", "output buffer, first stage"),
+    *inverter("BC", "Q", "QD", "1.2u", "0.6u", "drives the sequencer input and wire"),
+    *inverter("BD", "QB", "QBD", "1.2u", "0.6u", "drives the sequencer input and wire"),
+    wire("CWO1", "O1", "1f", "latch node wire"),
+    wire("CWO2", "O2", "1f", "latch node wire"),
+    wire("CWQ", "Q", "2f", "output wire"),
+    wire("CWQB", "QB", "2f", "output wire"),
+]
+
+# ---- Writer --------------------------------------------------------------------------------
+
+
+def schematic(ports, devices, script):
+    lines = [HEADER.rstrip("\n")]
+    lines.append(f"T {{Generated by cells/{script}; edit the script, not this file}} 0 -120 0 0 0.3 0.3 {{}}")
+    for index, (kind, net) in enumerate(ports):
+        x, y = 0, index * 40
+        lines.append(f"N {x} {y} {x + 40} {y} {{lab={net}}}")
+        lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{index + 1} lab={net}}}")
+    label = 0
+    for index, (kind, pins, attrs, note) in enumerate(devices):
+        x = 300 + (index % 6) * 360
+        y = (index // 6) * 220
+        lines.append(f"C {{{KIT}{SYMBOLS[kind]}}} {x} {y} 0 0 {{{attrs}}}")
+        lines.append(f"T {{{note}}} {x + 60} {y + 40} 0 0 0.15 0.15 {{}}")
+        for pin, net in pins.items():
+            px, py = PINS[kind][pin]
+            dx, dy = STUBS[pin]
+            x1, y1 = x + px, y + py
+            x2, y2 = x1 + dx, y1 + dy
+            label += 1
+            lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+            flip = 1 if dx > 0 else 0
+            lines.append(f"C {{lab_pin.sym}} {x2} {y2} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    here = pathlib.Path(__file__).resolve().parent
+    script = pathlib.Path(__file__).name
+    (here / "hutsar_preamp.sch").write_text(schematic(PREAMP_PORTS, PREAMP, script))
+    (here / "hutsar_latch.sch").write_text(schematic(LATCH_PORTS, LATCH, script))
