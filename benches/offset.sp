@@ -6,10 +6,13 @@ Hutsar comparator input offset, preamplifier gain and input charge at one level
 .include $ROOT/spice/hutsar_comp.spice
 
 * ---- Supply and controls -------------------------------------------------------------------
+* The supply is decoupled on chip. Without XCdec the gear integrator stalled at the strobe
+* edge on one tt mismatch sample ("timestep too small" on vdd).
 * EN is high from the operating point on, so the preamplifier has settled before the one
 * strobe of a trial and each trial costs about 70 ns of transient.
 Vsupply  vdd_src   0         {vdd}
 Rsupply  vdd_src   vdd       0.5
+XCdec    vdd       0         cap_cmim w=50u l=50u m=1
 Ven      en_src    0         {vdd}
 Ren      en_src    en        100
 Vstrobe  st_src    0         pulse(0 {vdd} 20n 0.2n 0.2n 62.3n 125n)
@@ -41,7 +44,7 @@ Cq       q         0         5f
 
 .control
 set num_threads=1
-save v(q)
+save v(q) i(vsupply)
 
 * Plots and their vectors go with each destroy, so whatever outlives a run is kept in shell
 * variables. Each decision is Q at the end of the run, 52 ns after the strobe rises.
@@ -56,7 +59,14 @@ alter vtrial dc = $high
 run
 let decision = v(q)[length(v(q)) - 1]
 set decision_high = $&decision
+
+* Idle current is read from the transient before the strobe, because the operating point
+* leaves the SR latch at its metastable point.
+meas tran idle avg i(vsupply) from=10n to=19n
+let preamp_uw = -idle*$half*2e6
+echo "preamp_uw = $&preamp_uw"
 destroy all
+save v(q)
 alter vtrial dc = $low
 run
 let decision = v(q)[length(v(q)) - 1]
@@ -88,14 +98,9 @@ else
   echo "no bracket: Q was $decision_high V at +30 mV and $decision_low V at -30 mV"
 end
 
-* ---- Static current and gain ---------------------------------------------------------------
+* ---- Gain ----------------------------------------------------------------------------------
 * The gain is read around the offset just found, over the whole input range, with STROBE low.
-save v(xcomp.outp) v(xcomp.outn) i(vsupply)
-alter vtrial dc = 0
-op
-let preamp_uw = -i(vsupply)*$half*2e6
-echo "preamp_uw = $&preamp_uw"
-destroy all
+save v(xcomp.outp) v(xcomp.outn)
 let upper = $centre + 1m
 alter vtrial dc = $&upper
 dc vlevel 0.0125 0.7875 0.025
@@ -109,16 +114,23 @@ echo "gain_min = $&gain_min"
 destroy all
 
 * ---- Charge on INN -------------------------------------------------------------------------
-* INN is ramped from 12.5 mV to 787.5 mV with INP at the level, before the strobe, and the
-* charge drawn through Vsense is read as a mean capacitance.
+* INN is ramped with INP at the level and STROBE low, and the charge drawn through Vsense is
+* read as a mean capacitance: once over the whole input range and once over 20 mV about the
+* level, where the pairs are near balance.
 alter vtrial dc = 0
+save i(vsense)
 let begin = 0.0125 - $level
 let end = 0.7875 - $level
 alter @vsweep[pwl] = [ 0 $&begin 2n $&begin 12n $&end 18n $&end ]
-save i(vsense)
 tran 0.05n 18n
 meas tran inn_charge integ i(vsense) from=0 to=18n
-let inn_charge_ff = inn_charge/0.775*1e15
-echo "inn_charge_ff = $&inn_charge_ff"
+let inn_range_ff = inn_charge/0.775*1e15
+echo "inn_range_ff = $&inn_range_ff"
+destroy all
+alter @vsweep[pwl] = [ 0 -10m 2n -10m 12n 10m 18n 10m ]
+tran 0.05n 18n
+meas tran inn_charge integ i(vsense) from=0 to=18n
+let inn_balance_ff = inn_charge/20m*1e15
+echo "inn_balance_ff = $&inn_balance_ff"
 .endc
 .end

@@ -1,0 +1,136 @@
+Hutsar comparator decision time at 1 mV overdrive, loaded by the array
+* ------------------------------------------------------------------------------------------
+* decision.sp    Comparator decision time on the array node
+* ------------------------------------------------------------------------------------------
+
+.include $ROOT/spice/hutsar_comp.spice
+
+.param level = 0.5
+.param overdrive = 1m
+.param qinit = 0
+
+* ---- Supplies ------------------------------------------------------------------------------
+* The comparator has its own supply source, so its current is read apart from the array's
+* drivers.
+Vsupply  vdd_src   0         {vdd}
+Rsupply  vdd_src   vdd       0.5
+Vcomp    comp_src  0         {vdd}
+Rcomp    comp_src  vdd_comp  0.5
+XCdec    vdd_comp  0         cap_cmim w=50u l=50u m=1
+
+* ---- Array at the level --------------------------------------------------------------------
+* The VREF pin is driven at the level. pre and top1 put X and C1 there, then pre opens and
+* X floats on the array. gnd1 to gnd6 stay on and every other control stays off.
+Vref     vref_src  0         {level}
+Rref     vref_src  vref      200
+Vpre     pre_src   0         pwl(0 0 5n 0 5.2n {vdd} 100n {vdd} 100.2n 0)
+Rpre     pre_src   ctl1      1k
+Vtop     top_src   0         pwl(0 0 5n 0 5.2n {vdd})
+Rtop     top_src   ctl8      1k
+Rctl0    ctl0      0         1k
+Rctl2    ctl2      vdd       1k
+Rctl3    ctl3      vdd       1k
+Rctl4    ctl4      vdd       1k
+Rctl5    ctl5      vdd       1k
+Rctl6    ctl6      vdd       1k
+Rctl7    ctl7      vdd       1k
+Rctl9    ctl9      0         1k
+Rctl10   ctl10     0         1k
+Rctl11   ctl11     0         1k
+Rctl12   ctl12     0         1k
+Rctl13   ctl13     0         1k
+Rctl14   ctl14     0         1k
+Rctl15   ctl15     0         1k
+Rctl16   ctl16     0         1k
+Rctl17   ctl17     0         1k
+Rctl18   ctl18     0         1k
+Rctl19   ctl19     0         1k
+Rctl20   ctl20     0         1k
+Rctl21   ctl21     0         1k
+Rctl22   ctl22     0         1k
+Rctl23   ctl23     0         1k
+Rctl24   ctl24     0         1k
+Rctl25   ctl25     0         1k
+Rctl26   ctl26     0         1k
+Rctl27   ctl27     0         1k
+Rctl28   ctl28     0         1k
+Rctl29   ctl29     0         1k
+Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
++ ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
++ hutsar_array
+
+* ---- Held input ----------------------------------------------------------------------------
+* The source resistance is the largest allowed (5 kohm), onto a hold-sized kit capacitor.
+Vinp     inp_src   0         {level + overdrive}
+Rinp     inp_src   inp       5k
+XCinp    inp       0         cap_cmim w=51.6u l=51.6u m=1
+
+* ---- Comparator ----------------------------------------------------------------------------
+* EN rises 125 ns before the strobe, as in the converter (cycle 3 against cycle 5). The
+* strobe stays high for a whole cycle, and falls inside the run that reads power.
+Ven      en_src    0         pwl(0 0 5n 0 5.2n {vdd})
+Ren      en_src    en        1k
+Vstrobe  st_src    0         pwl(0 0 130n 0 130.2n {vdd} 192.5n {vdd} 192.7n 0)
+Rstrobe  st_src    strobe    100
+Xcomp    inp x strobe en q vdd_comp 0 hutsar_comp
+XCq      q         0         cparasitic C=5f
+
+* The SR latch starts in the state opposite to the coming decision, so Q always moves.
+.ic v(xcomp.xlatch.qi)={qinit} v(xcomp.xlatch.qbi)={vdd - qinit}
+
+.csparam supply = {vdd}
+.tran 0.1n 205n
+
+.control
+set num_threads=1
+save v(strobe) v(q) i(vcomp)
+let half = supply/2
+set half = $&half
+set worst = 0
+
+* ---- Levels and signs ----------------------------------------------------------------------
+foreach level 0.0125 0.3 0.5 0.6 0.7875
+  foreach sign 1 -1
+    let overdrive = $sign*1m
+    let initial = (1 - $sign)*$half
+    alterparam level = $level
+    alterparam overdrive = $&overdrive
+    alterparam qinit = $&initial
+    reset
+
+    * Only the run that reads power goes on through the latch's reset.
+    if ($level = 0.5) & ($sign > 0)
+      tran 0.1n 205n
+    else
+      tran 0.1n 140n
+    end
+    meas tran strobe_rise when v(strobe)=$half rise=1
+    if $sign > 0
+      meas tran q_cross when v(q)=$half rise=1
+    else
+      meas tran q_cross when v(q)=$half fall=1
+    end
+    let delay = (q_cross - strobe_rise)*1e9
+    if delay > $worst
+      set worst = $&delay
+    end
+
+    * Comparator power at 1 MS/s: idle current before the strobe, and the charge of one
+    * decision and its reset above idle, six decisions a conversion.
+    if ($level = 0.5) & ($sign > 0)
+      meas tran idle avg i(vcomp) from=110n to=128n
+      meas tran cycle integ i(vcomp) from=129n to=204n
+      let preamp_uw = -idle*$half*2e6
+      let latch_uw = -(cycle - idle*75n)*$half*2*6*1e6*1e6
+      set preamp_uw = $&preamp_uw
+      set latch_uw = $&latch_uw
+    end
+    destroy all
+  end
+end
+
+echo "t_decision_ns = $worst"
+echo "comp_preamp_uw = $preamp_uw"
+echo "comp_latch_uw = $latch_uw"
+.endc
+.end
