@@ -83,15 +83,31 @@ XCq      q         0         cparasitic C=5f
 
 .control
 set num_threads=1
-save v(strobe) v(q) i(vcomp)
+save v(strobe) v(q) v(x) i(vcomp)
 let half = supply/2
 set half = $&half
 set worst = 0
 
 * ---- Levels and signs ----------------------------------------------------------------------
+* The opening pre switch moves X by its charge injection, so a first run without a strobe
+* reads X just before the strobe and the overdrive is set about that value.
+set step = 0
 foreach level 0.0125 0.3 0.5 0.6 0.7875
+  alterparam level = $level
+  alterparam overdrive = 0
+  alterparam qinit = 0
+  reset
+  tran 0.1n 128n
+  let pedestal = v(x)[length(v(x)) - 1] - $level
+  set pedestal = $&pedestal
+  let pedestal_mv = abs(pedestal)*1000
+  if pedestal_mv > $step
+    set step = $&pedestal_mv
+  end
+  destroy all
+
   foreach sign 1 -1
-    let overdrive = $sign*1m
+    let overdrive = $pedestal + $sign*1m
     let initial = (1 - $sign)*$half
     alterparam level = $level
     alterparam overdrive = $&overdrive
@@ -130,6 +146,7 @@ foreach level 0.0125 0.3 0.5 0.6 0.7875
 end
 
 echo "t_decision_ns = $worst"
+echo "x_pedestal_mv = $step"
 echo "comp_preamp_uw = $preamp_uw"
 echo "comp_latch_uw = $latch_uw"
 .endc
