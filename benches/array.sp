@@ -66,12 +66,64 @@ Vn3      xopen.n3 0        0.0875 ac 0
 Vn4      xopen.n4 0        0.0375 ac 0
 Vn5      xopen.n5 0        0.0125 ac 0
 
-.tran 0.1n {33.5*tclk}
+.tran 0.5n {33.5*tclk}
 
 .control
 set num_threads=1
 save v(x) i(vx) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5) i(vt6) i(vt7) i(vb1) i(vb2)
 + i(vb3) i(vb4) i(vb5) i(vb6) i(vn1) i(vn2) i(vn3) i(vn4) i(vn5)
+
+* ---- Conversions ---------------------------------------------------------------------------
+tran 0.5n 2.094u
+let tclk = 62.5e-9
+
+* X of the charge ramp on the open array, 0 to 0.8 V
+let start = 3.9*tclk
+let stop = 6.5*tclk
+meas tran x_charge integ i(vx) from=$&start to=$&stop
+let x_charge_fc = -x_charge*1e15
+echo "x_charge_fc = $&x_charge_fc"
+
+* Trial levels in the second half of each hold cycle 5+2k, which starts (6+2k) clocks into
+* the first conversion and 16 clocks later in the second.
+compose nominal values 0.4 0.6 0.7 0.75 0.775 0.7875
+let ones_error = 0
+let settle = 0
+let k = 0
+repeat 6
+  let index = k + 1
+  let from = (6.5 + 2*k)*tclk
+  let to = (7 + 2*k)*tclk - 2e-9
+  let formed = (6 + 2*k)*tclk - 2e-9
+  meas tran zeros avg v(x) from=$&from to=$&to
+  meas tran zeros_end find v(x) at=$&to
+  meas tran zeros_formed find v(x) at=$&formed
+  let from = from + 16*tclk
+  let to = to + 16*tclk
+  let formed = formed + 16*tclk
+  meas tran ones avg v(x) from=$&from to=$&to
+  meas tran ones_end find v(x) at=$&to
+  meas tran ones_formed find v(x) at=$&formed
+  let level = ones*1000
+  let miss = abs(ones - nominal[k])*1000
+  if miss > ones_error
+    let ones_error = miss
+  end
+  let zero = zeros*1000
+  echo "level{$&index}_mv = $&level"
+  echo "zero{$&index}_mv = $&zero"
+  let change = abs(ones_end - ones_formed)*1000
+  if change > settle
+    let settle = change
+  end
+  let change = abs(zeros_end - zeros_formed)*1000
+  if change > settle
+    let settle = change
+  end
+  let k = k + 1
+end
+echo "settle_mv = $&settle"
+echo "ones_error_mv = $&ones_error"
 
 * ---- Leakage into each stack node ---------------------------------------------------------
 op
@@ -116,57 +168,31 @@ foreach index 1 2 3 4 5 6
   echo "share_b{$index}_pct = $&share"
   alter @vb{$index}[acmag] = 0
 end
+* Floating nodes of a stack: X with T1, and each chain node with the plates it joins.
+alter @vx[acmag] = 1
+alter @vt1[acmag] = 1
+ac lin 1 1meg 1meg
+let share = -imag(i(vx) + i(vt1))/(2*pi*1e6)/$unit*100 - 100
+echo "floating_x_pct = $&share"
+alter @vx[acmag] = 0
+alter @vt1[acmag] = 0
+foreach index 1 2 3 4 5
+  let below = $index + 1
+  set below = "$&below"
+  alter @vn{$index}[acmag] = 1
+  alter @vb{$index}[acmag] = 1
+  alter @vt{$below}[acmag] = 1
+  ac lin 1 1meg 1meg
+  let share = -imag(i(vn$index) + i(vb$index) + i(vt$below))/(2*pi*1e6)/$unit*100 - 200
+  echo "floating_n{$index}_pct = $&share"
+  alter @vn{$index}[acmag] = 0
+  alter @vb{$index}[acmag] = 0
+  alter @vt{$below}[acmag] = 0
+end
 alter @vt7[acmag] = 1
 ac lin 1 1meg 1meg
 let share = -imag(i(vt7))/(2*pi*1e6)/$unit*100 - 100
 echo "share_t7_pct = $&share"
 alter @vt7[acmag] = 0
-
-* ---- Conversions ---------------------------------------------------------------------------
-tran 0.1n 2.094u
-let tclk = 62.5e-9
-
-* X of the charge ramp on the open array, 0 to 0.8 V
-let start = 3.9*tclk
-let stop = 6.5*tclk
-meas tran x_charge integ i(vx) from=$&start to=$&stop
-let x_charge_fc = -x_charge*1e15
-echo "x_charge_fc = $&x_charge_fc"
-
-* Trial levels in the second half of each hold cycle 5+2k, which starts (6+2k) clocks into
-* the first conversion and 16 clocks later in the second. The second conversion never
-* reaches its cycle 15, but cycle 14 leaves the same switches closed.
-let settle = 0
-let k = 0
-repeat 6
-  let index = k + 1
-  let from = (6.5 + 2*k)*tclk
-  let to = (7 + 2*k)*tclk - 2e-9
-  let formed = (6 + 2*k)*tclk - 2e-9
-  meas tran zeros avg v(x) from=$&from to=$&to
-  meas tran zeros_end find v(x) at=$&to
-  meas tran zeros_formed find v(x) at=$&formed
-  let from = from + 16*tclk
-  let to = to + 16*tclk
-  let formed = formed + 16*tclk
-  meas tran ones avg v(x) from=$&from to=$&to
-  meas tran ones_end find v(x) at=$&to
-  meas tran ones_formed find v(x) at=$&formed
-  let level = ones*1000
-  let zero = zeros*1000
-  echo "level{$&index}_mv = $&level"
-  echo "zero{$&index}_mv = $&zero"
-  let change = abs(ones_end - ones_formed)*1000
-  if change > settle
-    let settle = change
-  end
-  let change = abs(zeros_end - zeros_formed)*1000
-  if change > settle
-    let settle = change
-  end
-  let k = k + 1
-end
-echo "settle_mv = $&settle"
-
 .endc
 .end

@@ -17,3 +17,63 @@ ngspice's Verilator shim (vlnggen) builds each bit mask as ``1 << i`` on a 32-bi
 for a vector wider than 32 bits the pins of bits 39 to 32 showed bits 7 to 0. The wrapper now
 has two output vectors of 32 and 8 bits. Verilator lists the 8-bit vector first, and the
 Makefile stops the build if that order changes, because the d_cosim pin order follows it.
+
+2. Array node shares printed as zero
+====================================
+
+The array bench drove each floating node in turn with ``alter @v$node[acmag] = 1``. ngspice
+reads ``$node[acmag]`` as an index into the shell variable, so no source was ever excited and
+every share came out as zero. The variable is now delimited, ``@v{$node}[acmag]``. Figure names
+built with ``"level$&index""_mv"`` failed the same way and printed the quotes; they are now
+written ``level{$&index}_mv``.
+
+3. Array bench stopped with "timestep too small" at 1.9375 us
+=============================================================
+
+With a 0.1 ns step limit and the open reference array in the deck, the transient stopped at the
+edge that forms the sixth all-ones trial stack, naming the branch of a source on that array. The
+same transient without the open array, and the whole deck with a 0.5 ns step limit, both ran,
+and their sixth trial levels agree within 0.01 mV. The cause was not found. The bench now runs
+with a 0.5 ns step limit, and the transient runs before the operating point and AC analyses.
+
+4. Top trial levels compressed by up to 26 mV
+=============================================
+
+Without compensation the all-ones trial levels at tt were 402.1, 594.8, 686.3, 729.2 and
+748.9 mV against 400 to 775 mV. Each trial lifts the kept floating nodes (1.4 % of Cu each,
+most of it the Metal5 plate), and their charge is taken from the units above, so the loss grows
+with the number of kept units. Two fixes failed before the one that stands:
+
+- A kit capacitor stepped onto X once the trials begin only added an offset, because the charge
+  stays with unit 1 and does not reach the units below.
+- A fixed boost of every trial unit as it joins raised the levels where no bit was kept as much
+  as the all-ones levels. With the all-ones levels still 17 mV low, the single-unit levels were
+  already 6 mV high.
+
+The boost now comes from each kept unit. Its bottom plate carries a kit capacitor that a gate
+supplied from VREF steps as the unit's bottom joins the chain, which puts a fixed share of VREF
+onto the unit below it. The correction then grows with the number of kept units, as the loss
+does.
+
+5. Comparator offset search lost its results
+============================================
+
+The offset bisection kept each decision in a vector of the run's plot, which ``destroy all``
+removed before the next step read it. Decisions are now copied into shell variables. Without a
+decoupling capacitor on the comparator's supply one mismatch sample at tt stopped with
+"timestep too small" on vdd, so the bench now has one.
+
+6. Decision time bench decided the wrong way at ss_hot
+=======================================================
+
+Opening the precharge switch moves X by up to 2.9 mV at ss_hot, which is more than the 1 mV
+overdrive. The bench now reads X just before the strobe and applies the overdrive about that
+value.
+
+7. Longer track-and-hold NMOS leaked more
+=========================================
+
+A longer switch NMOS was planned against hold leakage. Single-device runs at ff_hot gave 5.1 nA
+per um of width at L = 0.13 um, 28 nA at 0.3 um and 36 nA at 0.5 um, so the switch NMOS stays
+at minimum length. The track error at ss_cold (7.35 mV at 0.5 V, where neither half of the gate
+conducts well) is still open.

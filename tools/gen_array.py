@@ -32,9 +32,11 @@ X_UM = 100
 
 # ---- Lift compensation -----------------------------------------------------------------------
 
-# X gets a fixed charge once the trials begin, which lifts every stack of m units by m times
-# its share of Cu and so offsets the charge that the lifted floating nodes draw.
-LIFT_SIDE_UM = 3.6
+# Each trial lifts the kept floating nodes, whose parasitics take charge from the units above,
+# so the loss grows with the number of kept units. A unit that is kept steps a kit capacitor
+# on its bottom plate by VREF as its bottom joins the chain, which puts a fixed Cc/Cu share of
+# VREF onto the unit below it. Sides in um by kept unit.
+BOOST_SIDE_UM = {1: 5.6, 2: 6.2, 3: 6.05, 4: 5.55, 5: 4.35}
 
 # ---- Switch sizes --------------------------------------------------------------------------
 
@@ -214,20 +216,20 @@ def build():
             gate(sheet, x, y, name, f"T{unit}", f"T{unit + 1}", on, on_b, CHAIN_N, p_size,
                  "sharing tau with two grounds in series")
 
-    # ---- Lift compensation: X is lifted while reset, pre and share1 are all off
-    y = len(CONTROLS) * 300
-    lift_stack = ("lift_p1", "lift_p2")
-    sheet.mos(0, y, PMOS, "Mlift_p1", lift_stack[0], "reset_on", "VREF", "VREF", ("0.6u", "0.13u"),
-              "series NOR, rises within a cycle")
-    sheet.mos(300, y, PMOS, "Mlift_p2", lift_stack[1], "pre_on", lift_stack[0], "VREF",
-              ("0.6u", "0.13u"), "series NOR, rises within a cycle")
-    sheet.mos(600, y, PMOS, "Mlift_p3", "lift", "share1_on", lift_stack[1], "VREF", ("0.6u", "0.13u"),
-              "series NOR, rises within a cycle")
-    for index, control in enumerate(["reset_on", "pre_on", "share1_on"]):
-        sheet.mos(900 + index * 300, y, NMOS, f"Mlift_n{index + 1}", "lift", control, "VSS", "VSS",
+    # ---- Boost from each kept unit, stepped while bot is on and reset is off
+    for row, (unit, side) in enumerate(BOOST_SIDE_UM.items()):
+        y = (len(CONTROLS) + row) * 300
+        step, stack = f"boost{unit}", f"boost{unit}_stack"
+        sheet.mos(0, y, PMOS, f"Mboost{unit}_pa", stack, f"bot{unit}_on_b", "VREF", "VREF",
+                  ("0.6u", "0.13u"), "NOR from VREF, settles within a cycle")
+        sheet.mos(300, y, PMOS, f"Mboost{unit}_pb", step, "reset_on", stack, "VREF",
+                  ("0.6u", "0.13u"), "NOR from VREF, settles within a cycle")
+        sheet.mos(600, y, NMOS, f"Mboost{unit}_na", step, f"bot{unit}_on_b", "VSS", "VSS",
                   ("0.3u", "0.13u"), "minimum")
-    sheet.capacitor(1900, y, MIM, "Clift", "X", "lift", LIFT_SIDE_UM,
-                    "lift charge, tuned for the all-ones trial levels at tt")
+        sheet.mos(900, y, NMOS, f"Mboost{unit}_nb", step, "reset_on", "VSS", "VSS",
+                  ("0.3u", "0.13u"), "minimum")
+        sheet.capacitor(1200, y, MIM, f"Cboost{unit}", f"B{unit}", step, side,
+                        "boost of the unit below, set from the all-ones trial levels at tt")
 
     header = [
         "v {xschem version=3.4.6 file_version=1.2}",
