@@ -77,8 +77,8 @@ repeat 5
   meas tran level1 find v(d1) at=$&t
   meas tran level0 find v(d0) at=$&t
   meas tran supply find v(vdd) at=$&t
-  let code = 32*(level5 > supply/2) + 16*(level4 > supply/2) + 8*(level3 > supply/2)
-  let code = code + 4*(level2 > supply/2) + 2*(level1 > supply/2) + (level0 > supply/2)
+  let code = 32*(level5 gt supply/2) + 16*(level4 gt supply/2) + 8*(level3 gt supply/2)
+  let code = code + 4*(level2 gt supply/2) + 2*(level1 gt supply/2) + (level0 gt supply/2)
   let index = n + 1
   echo "code$&index = $&code"
   let error = abs(code - expected[n])
