@@ -53,6 +53,7 @@ check: all
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; \
+	echo "== core time of each bench"; python3 tools/bench_times.py || status=1; \
 	echo "== pending (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:

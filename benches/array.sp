@@ -1,7 +1,9 @@
-Hutsar unit-capacitor array trial levels, node parasitics and level drift
+Hutsar unit-capacitor array trial levels, node parasitics and leakage
 * ------------------------------------------------------------------------------------------
-* array.sp    Array trial levels, parasitics and drift
+* array.sp    Array trial levels, node parasitics and leakage
 * ------------------------------------------------------------------------------------------
+
+.include $ROOT/spice/hutsar_comp.spice
 
 .param tclk = 62.5n
 
@@ -26,7 +28,10 @@ Rcmp     cmp_src  cmp      1k
 Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
 + ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
 + hutsar_array
-XCcomp   x        0        cparasitic C=25f
+* The comparator loads X, never strobed. Its input charge depends on the other input, which
+* sits at the code-61 input, as in the conversion whose first trials are all kept.
+Vinp     inp_top  0        {vref*61.5/64}
+Xcomp    inp_top  x        0        vdd      cmp_open vdd 0 hutsar_comp
 
 Ain      [cmp rst_n clk] [dcmp drst dclk] seq_in
 Aseq [dcmp drst dclk] [den dd5 dd4 dd3 dd2 dd1 dd0 deoc dtrack dstrobe dctl29 dctl28 dctl27

@@ -50,7 +50,7 @@ Ceoc     eoc      0        10f
 
 .control
 set num_threads=1
-save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(vdd) v(vdd_src) v(vref_src) i(vsupply) i(vref)
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(xadc.vh) v(vdd) v(vdd_src) v(vref_src) i(vsupply) i(vref)
 + v(xadc.xarray.t1) v(xadc.xarray.t2) v(xadc.xarray.t3) v(xadc.xarray.t4) v(xadc.xarray.t5)
 + v(xadc.xarray.t6) v(xadc.xarray.b1) v(xadc.xarray.b2) v(xadc.xarray.b3) v(xadc.xarray.b4)
 + v(xadc.xarray.b5) v(xadc.xarray.b6)
@@ -65,6 +65,7 @@ let expected[1] = 16
 let expected[2] = 32
 let expected[3] = 47
 let expected[4] = 61
+compose inputs values 0.03125 0.20625 0.40625 0.59375 0.76875
 let worst = 0
 let n = 0
 repeat 5
@@ -81,6 +82,10 @@ repeat 5
   let code = code + 4*(level2 gt supply/2) + 2*(level1 gt supply/2) + (level0 gt supply/2)
   let index = n + 1
   echo "code$&index = $&code"
+  let held_at = (16*n + 6.5)*tclk
+  meas tran held find v(xadc.vh) at=$&held_at
+  let held_error = (held - inputs[n])*1000
+  echo "held{$&index}_error_mv = $&held_error"
   let error = abs(code - expected[n])
   if error > worst
     let worst = error

@@ -77,3 +77,27 @@ A longer switch NMOS was planned against hold leakage. Single-device runs at ff_
 per um of width at L = 0.13 um, 28 nA at 0.3 um and 36 nA at 0.5 um, so the switch NMOS stays
 at minimum length. The track error at ss_cold (7.35 mV at 0.5 V, where neither half of the gate
 conducts well) is still open.
+
+8. Level drift of 9.5 mV at ff_hot
+==================================
+
+Six stacked units held for 1 us lost 9.5 mV at ff_hot against the 6 mV limit, with 5 to 17 nA
+leaking out of each floating node. The chain NMOS had L = 0.3 um for its lower threshold, and
+in this kit a longer thin-oxide NMOS leaks more, not less (at 0.4 V and ff_hot, 3.4 nA per um
+at L = 0.13 um against 20 nA at 0.3 um). The stacked thin-oxide switches to VSS leaked about
+1.2 nA per um. The chain NMOS is now at minimum length, and every switch to VSS is a single
+thick-oxide NMOS, which leaks 0.06 nA per um there and keeps its whole gate drive because its
+source is at VSS. The drift is now 2.5 mV.
+
+9. Codes 47 and 61 read one LSB off at tt
+=========================================
+
+With every all-ones trial level within 0.25 LSB in the array bench, the whole converter still
+read codes 46 and 62. The array bench loaded X with a 25 fF capacitor, while the preamplifier's
+input charge is 38 to 70 fF and depends on its other input, so the all-ones levels in the
+converter sat 3 to 4 mV lower. The array and drift benches now load X with the comparator
+itself, its other input at the code-61 input, and the lift boost was sized again on that. Code
+61 now converts exactly. Code 47 still reads 46, because its kept units are not contiguous
+(unit 2 is dropped) and the boost, sized for the all-ones stack, overcorrects its last trial by
+more than the 6.25 mV that a code-centre input allows. This is within the 1 LSB limit and is
+left for the model to quantify over all codes.

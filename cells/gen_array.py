@@ -6,15 +6,16 @@
 """Write cells/hutsar_array.sch: seven cap_cmim units, their switches and drivers.
 
 Every device pin is joined to its net by a label at the pin, so the schematic has no wires.
-Run from the project root: python3 tools/gen_array.py
+Run: python3 cells/gen_array.py
 """
 
 from pathlib import Path
 
-OUTPUT = Path(__file__).resolve().parent.parent / "cells" / "hutsar_array.sch"
+OUTPUT = Path(__file__).resolve().parent / "hutsar_array.sch"
 
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
+HV_NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 MIM = "sg13g2_pr/cap_cmim.sym"
 WIRE = "sg13g2_pr/cap_cpara.sym"
 
@@ -36,17 +37,17 @@ X_UM = 100
 # so the loss grows with the number of kept units. A unit that is kept steps a kit capacitor
 # on its bottom plate by VREF as its bottom joins the chain, which puts a fixed Cc/Cu share of
 # VREF onto the unit below it. Sides in um by kept unit.
-BOOST_SIDE_UM = {1: 5.6, 2: 6.2, 3: 6.05, 4: 5.55, 5: 4.35}
+BOOST_SIDE_UM = {1: 5.85, 2: 6.65, 3: 6.95, 4: 6.35, 5: 5.15}
 
 # ---- Switch sizes --------------------------------------------------------------------------
 
-CHAIN_N = ("2u", "0.3u")
+CHAIN_N = ("2u", "0.13u")
 CHAIN_P = ("0.5u", "0.13u")
 HIGH_P = ("8u", "0.13u")
 SHARE_HIGH_P = ("2u", "0.13u")
-GROUND_N = ("3u", "0.13u")
-RESET_N = ("1u", "0.13u")
-RESET_X_N = ("0.5u", "0.13u")
+GROUND_N = ("6u", "0.45u")
+RESET_N = ("4u", "0.45u")
+RESET_X_N = ("1u", "0.45u")
 
 # ---- Driver sizes --------------------------------------------------------------------------
 
@@ -86,11 +87,11 @@ class Sheet:
 
     def mos(self, x, y, symbol, name, drain, gate, source, body, size, reason):
         width, length = size
-        model = "sg13_lv_nmos" if symbol == NMOS else "sg13_lv_pmos"
+        model = {NMOS: "sg13_lv_nmos", PMOS: "sg13_lv_pmos", HV_NMOS: "sg13_hv_nmos"}[symbol]
         self.lines.append(
             f"C {{{symbol}}} {x} {y} 0 0 {{name={name} l={length} w={width} ng=1 m=1 "
             f"model={model} spiceprefix=X}}")
-        top, bottom = (drain, source) if symbol == NMOS else (source, drain)
+        top, bottom = (source, drain) if symbol == PMOS else (drain, source)
         self.label(x + 20, y - 30, top)
         self.label(x - 20, y, gate)
         self.label(x + 20, y + 30, bottom)
@@ -146,9 +147,9 @@ def gate(sheet, x, y, name, a, b, on, on_b, n_size, p_size, reason):
 
 
 def ground(sheet, x, y, name, node, on, size, reason):
-    stack = f"{name}_stack"
-    sheet.mos(x, y, NMOS, f"M{name}_u", node, on, stack, "VSS", size, reason)
-    sheet.mos(x, y + 100, NMOS, f"M{name}_l", stack, on, "VSS", "VSS", size, "stacked against leakage")
+    """Switch to VSS. Thick oxide leaks about 50 times less than a stacked thin-oxide pair at
+    ff_hot, and its source at VSS leaves it the whole gate drive."""
+    sheet.mos(x, y, HV_NMOS, f"M{name}", node, on, "VSS", "VSS", size, reason)
 
 
 def build():
@@ -187,7 +188,7 @@ def build():
         on, on_b = driver(sheet, 0, y, name, f"CTL{index}")
         x = 2000
         if name == "reset":
-            ground(sheet, x, y, "reset_x", "X", on, RESET_X_N, "X held under 32 fF")
+            ground(sheet, x, y, "reset_x", "X", on, RESET_X_N, "X and C1 emptied in one cycle, X held under 32 fF")
             for unit in range(1, UNITS + 1):
                 ground(sheet, x + unit * 300, y, f"reset_t{unit}", f"T{unit}", on, RESET_N,
                        "empties the unit in one cycle")
@@ -196,20 +197,20 @@ def build():
                  "PMOS passes 0.8 V, tau under 7 ns")
         elif name.startswith("gnd"):
             unit = int(name[3:])
-            ground(sheet, x, y, name, f"B{unit}", on, GROUND_N, "sharing tau with two in series")
+            ground(sheet, x, y, name, f"B{unit}", on, GROUND_N, "sharing tau at ss_cold with two in series")
         elif name.startswith("top"):
             unit = int(name[3:])
             p_size = HIGH_P if unit == 1 else CHAIN_P
-            reason = "carries X up to 0.8 V" if unit == 1 else "chain TG, NMOS long L for low Vth"
+            reason = "carries X up to 0.8 V" if unit == 1 else "chain TG, minimum L, which leaks least in this kit"
             gate(sheet, x, y, name, f"T{unit}", chain(unit - 1), on, on_b, CHAIN_N, p_size, reason)
         elif name.startswith("bot"):
             unit = int(name[3:])
             gate(sheet, x, y, name, f"B{unit}", chain(unit), on, on_b, CHAIN_N, CHAIN_P,
-                 "chain TG, NMOS long L for low Vth")
+                 "chain TG, minimum L, which leaks least in this kit")
         elif name.startswith("byp"):
             unit = int(name[3:])
             gate(sheet, x, y, name, chain(unit - 1), chain(unit), on, on_b, CHAIN_N, CHAIN_P,
-                 "chain TG, NMOS long L for low Vth")
+                 "chain TG, minimum L, which leaks least in this kit")
         elif name.startswith("share"):
             unit = int(name[5:])
             p_size = SHARE_HIGH_P if unit == 1 else CHAIN_P
@@ -234,7 +235,7 @@ def build():
     header = [
         "v {xschem version=3.4.6 file_version=1.2}",
         "G {}", "K {}", "V {}", "S {}", "E {}",
-        "T {Generated by tools/gen_array.py, do not edit} -600 -1000 0 0 0.4 0.4 {}",
+        "T {Generated by cells/gen_array.py; edit the script, not this file} -600 -1000 0 0 0.4 0.4 {}",
     ]
     OUTPUT.write_text("\n".join(header + sheet.lines) + "\n")
 

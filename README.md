@@ -69,8 +69,9 @@ RUN_TIME
 
 The specification asks for a script of the project's own that measures two kit rules (LU.b, and
 the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). `signoff` runs the kit's DRC deck,
-which holds both, so the project writes no second checker for them. The layout script of the next
-issue places substrate ties and wide-line spacing by construction against those two rules.
+which holds both, so the project writes no second checker for them. The array's layout script,
+when it is written, is to place substrate ties and wide-line spacing by construction against those
+two rules.
 
 ## 7. Files
 
