@@ -11,7 +11,8 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/%.spice)
 SEQ_LIB   := $(BUILD)/hutsar_seq.so
 RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
-CONFIGS   := $(wildcard signoff/*.toml)
+# The locked limits file is included by a configuration and is not run on its own.
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists seq convert check clean
 

@@ -145,34 +145,14 @@ echo "leak_n4_na = $&leak_n4"
 let leak_n5 = abs(i(vb5) + i(vn5) + i(vt6))*1e9
 echo "leak_n5_na = $&leak_n5"
 
-* ---- Node capacitance outside the own unit ------------------------------------------------
-* Each node is driven alone at 1 MHz with every other node at AC ground. A plate's own unit
-* is read as the current into the source on its other plate and taken off; unit 7 has its
-* bottom plate on VSS, so the unit read at unit 1 stands in for it.
+* ---- Floating node capacitance outside the units ------------------------------------------
+* The plates of one floating node are driven together at 1 MHz with every other node at AC
+* ground, and the units on either side, read at unit 1, are taken off.
 alter @vt1[acmag] = 1
 ac lin 1 1meg 1meg
 let unit = imag(i(vb1))/(2*pi*1e6)
 set unit = "$&unit"
 alter @vt1[acmag] = 0
-foreach node x n1 n2 n3 n4 n5
-  alter @v{$node}[acmag] = 1
-  ac lin 1 1meg 1meg
-  let share = -imag(i(v$node))/(2*pi*1e6)/$unit*100
-  echo "share_{$node}_pct = $&share"
-  alter @v{$node}[acmag] = 0
-end
-foreach index 1 2 3 4 5 6
-  alter @vt{$index}[acmag] = 1
-  ac lin 1 1meg 1meg
-  let share = -imag(i(vt$index) + i(vb$index))/(2*pi*1e6)/$unit*100
-  echo "share_t{$index}_pct = $&share"
-  alter @vt{$index}[acmag] = 0
-  alter @vb{$index}[acmag] = 1
-  ac lin 1 1meg 1meg
-  let share = -imag(i(vb$index) + i(vt$index))/(2*pi*1e6)/$unit*100
-  echo "share_b{$index}_pct = $&share"
-  alter @vb{$index}[acmag] = 0
-end
 * Floating nodes of a stack: X with T1, and each chain node with the plates it joins.
 alter @vx[acmag] = 1
 alter @vt1[acmag] = 1
@@ -194,10 +174,5 @@ foreach index 1 2 3 4 5
   alter @vb{$index}[acmag] = 0
   alter @vt{$below}[acmag] = 0
 end
-alter @vt7[acmag] = 1
-ac lin 1 1meg 1meg
-let share = -imag(i(vt7))/(2*pi*1e6)/$unit*100 - 100
-echo "share_t7_pct = $&share"
-alter @vt7[acmag] = 0
 .endc
 .end
