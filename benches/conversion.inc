@@ -10,6 +10,9 @@
 * precharge draws its whole charge through the source resistance.
 Vsupply  vdd_src  0        {vdd}
 Rsupply  vdd_src  vdd      0.5
+* The supply is decoupled on chip. Without it the operating point of the comparator's latch
+* can fail to converge.
+XCdec    vdd      0        cap_cmim w=50u l=50u m=1
 Vref     vref_src 0        {vref}
 Rref     vref_src vref     200
 

@@ -8,6 +8,9 @@ Hutsar held input drift, tracking, pedestal and generated level drift
 * ---- Supply --------------------------------------------------------------------------------
 Vsupply  vdd_src  0        {vdd}
 Rsupply  vdd_src  vdd      0.5
+* The supply is decoupled on chip. Without it the operating point of the comparator's latch
+* can fail to converge.
+XCdec    vdd      0        cap_cmim w=50u l=50u m=1
 
 * ==== Track-and-hold ========================================================================
 

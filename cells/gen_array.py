@@ -44,6 +44,8 @@ BOOST_SIDE_UM = {1: 5.85, 2: 6.65, 3: 6.95, 4: 6.35, 5: 5.15}
 CHAIN_N = ("2u", "0.13u")
 CHAIN_P = ("0.5u", "0.13u")
 HIGH_P = ("8u", "0.13u")
+PRE_P = ("16u", "0.13u")
+SHARE_HIGH_N = ("6u", "0.13u")
 SHARE_HIGH_P = ("2u", "0.13u")
 GROUND_N = ("6u", "0.45u")
 RESET_N = ("4u", "0.45u")
@@ -193,8 +195,8 @@ def build():
                 ground(sheet, x + unit * 300, y, f"reset_t{unit}", f"T{unit}", on, RESET_N,
                        "empties the unit in one cycle")
         elif name == "pre":
-            gate(sheet, x, y, "pre", "VREF", "X", on, on_b, CHAIN_N, HIGH_P,
-                 "PMOS passes 0.8 V, tau under 7 ns")
+            gate(sheet, x, y, "pre", "VREF", "T1", on, on_b, CHAIN_N, PRE_P,
+                 "charges C1 straight from VREF, 7 tau within the cycle at ss_cold")
         elif name.startswith("gnd"):
             unit = int(name[3:])
             ground(sheet, x, y, name, f"B{unit}", on, GROUND_N, "sharing tau at ss_cold with two in series")
@@ -213,9 +215,9 @@ def build():
                  "chain TG, minimum L, which leaks least in this kit")
         elif name.startswith("share"):
             unit = int(name[5:])
-            p_size = SHARE_HIGH_P if unit == 1 else CHAIN_P
-            gate(sheet, x, y, name, f"T{unit}", f"T{unit + 1}", on, on_b, CHAIN_N, p_size,
-                 "sharing tau with two grounds in series")
+            n_size, p_size = (SHARE_HIGH_N, SHARE_HIGH_P) if unit == 1 else (CHAIN_N, CHAIN_P)
+            gate(sheet, x, y, name, f"T{unit}", f"T{unit + 1}", on, on_b, n_size, p_size,
+                 "sharing tau with two grounds in series, ss_cold at 0.4 V for share1")
 
     # ---- Boost from each kept unit, stepped while bot is on and reset is off
     for row, (unit, side) in enumerate(BOOST_SIDE_UM.items()):

@@ -101,3 +101,16 @@ itself, its other input at the code-61 input, and the lift boost was sized again
 (unit 2 is dropped) and the boost, sized for the all-ones stack, overcorrects its last trial by
 more than the 6.25 mV that a code-centre input allows. This is within the 1 LSB limit and is
 left for the model to quantify over all codes.
+
+10. Codes two LSB high at ss_cold and ss_hot
+============================================
+
+The first run of every corner read codes 49 and 63 for inputs 47 and 61 at both slow corners.
+Every trial level at ss_cold was about 3.7 % low. C1 was precharged from VREF through the
+precharge gate and then the top switch of unit 1, two gates in series whose PMOS halves are
+weak at 1.08 V and -40 C, so C1 reached only 767 mV in its cycle. The sharing gate of units 1
+and 2 then stopped 6 mV short of equal voltages, because at 0.4 V neither of its halves is
+strong. The precharge gate now charges C1 directly with a 16 um PMOS, and the first sharing
+gate has a 6 um NMOS. A half-size dummy on C1 against the larger PMOS's charge was tried and
+dropped: it is on whenever C1 is above its threshold, so it added a voltage-dependent load on X
+and lowered the top trial levels by up to 5 mV.
