@@ -44,7 +44,7 @@ BOOST_SIDE_UM = {1: 5.85, 2: 6.65, 3: 6.95, 4: 6.35, 5: 5.15}
 CHAIN_N = ("2u", "0.13u")
 CHAIN_P = ("0.5u", "0.13u")
 HIGH_P = ("8u", "0.13u")
-PRE_P = ("16u", "0.13u")
+PRE_P = ("10u", "0.13u")
 SHARE_HIGH_N = ("6u", "0.13u")
 SHARE_HIGH_P = ("2u", "0.13u")
 GROUND_N = ("6u", "0.45u")
@@ -196,7 +196,7 @@ def build():
                        "empties the unit in one cycle")
         elif name == "pre":
             gate(sheet, x, y, "pre", "VREF", "T1", on, on_b, CHAIN_N, PRE_P,
-                 "charges C1 straight from VREF, 7 tau within the cycle at ss_cold")
+                 "charges C1 straight from VREF, 6 tau within the cycle at ss_cold")
         elif name.startswith("gnd"):
             unit = int(name[3:])
             ground(sheet, x, y, name, f"B{unit}", on, GROUND_N, "sharing tau at ss_cold with two in series")
