@@ -28,7 +28,14 @@ DEVICES = [
     mos("nmos", "MSN", "VIN", "ON", "VH", "2u", "0.13u", 1,
         "short L has the kit's highest Vth, 5 nA/um off at ff_hot, so 2 um keeps the hold leak near 10 nA"),
     mos("pmos", "MSP", "VIN", "HOLD", "VH", "16u", "0.5u", 1,
-        "L 0.5 um lowers |Vth| (reverse short-channel effect) for 0.5 to 0.8 V at ss_cold; off by 0.5 V in hold"),
+        "L 0.5 um lowers |Vth| (reverse short-channel effect) for 0.5 to 0.8 V at ss_cold; off by 0.5 V in hold",
+        bulk="WELL"),
+
+    # well of the switch PMOS, on VIN while tracking to drop its body effect and on VDD in hold
+    mos("pmos", "MWT", "WELL", "HOLD", "VIN", "1u", "0.13u", 1,
+        "ties the well to VIN while tracking; only the well's charge flows", bulk="WELL"),
+    mos("pmos", "MWH", "WELL", "ON", "VDD", "1u", "0.13u", 1,
+        "returns the well to VDD in hold, within a few ns"),
 
     # dummies, half size, shorted
     mos("nmos", "MDN", "VH", "HOLD", "VH", "1u", "0.13u", 1,
@@ -43,6 +50,7 @@ DEVICES = [
     # wire loads
     wire("CWI", "VIN", "3f", "input wire to the switch, 100 um"),
     wire("CWH", "VH", "5f", "VH wire to the plates and comparator, 150 um"),
+    wire("CWW", "WELL", "10f", "n-well of MSP to the substrate, about 40 um2"),
     wire("CWO", "ON", "2f", "ON wire to MSN and MDP"),
     wire("CWB", "HOLD", "2f", "HOLD wire to MSP and MDN"),
 ]

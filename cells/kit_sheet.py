@@ -26,8 +26,8 @@ SYMBOLS = {"nmos": "sg13_lv_nmos.sym", "pmos": "sg13_lv_pmos.sym", "cmim": "cap_
 # ---- Devices -------------------------------------------------------------------------------
 
 
-def mos(kind, name, drain, gate, source, width, length, fingers, note):
-    bulk = "VSS" if kind == "nmos" else "VDD"
+def mos(kind, name, drain, gate, source, width, length, fingers, note, bulk=None):
+    bulk = bulk or ("VSS" if kind == "nmos" else "VDD")
     pins = {"D": drain, "G": gate, "S": source, "B": bulk}
     attributes = (f"name={name}\nl={length}\nw={width}\nng={fingers}\nm=1\n"
                   f"model=sg13_lv_{kind}\nspiceprefix=X")
