@@ -114,3 +114,13 @@ strong. The precharge gate now charges C1 directly with a 16 um PMOS, and the fi
 gate has a 6 um NMOS. A half-size dummy on C1 against the larger PMOS's charge was tried and
 dropped: it is on whenever C1 is above its threshold, so it added a voltage-dependent load on X
 and lowered the top trial levels by up to 5 mV.
+
+11. Track error of 7 mV at ss_cold
+==================================
+
+At 1.08 V and -40 C an input near 0.5 V was still 7.35 mV short after 250 ns of tracking
+through 5 kohm, because the switch NMOS has too little gate drive there and the PMOS carries the
+body effect of a well at VDD. A wider or longer NMOS leaked past the hold drift limit at ff_hot
+(failure 7). The PMOS well now follows VIN while tracking, through a small PMOS, and returns to
+VDD for the hold. The track error at ss_cold is 0.56 mV. The well's return adds about 2 mV of
+pedestal on VH, which is the same for every input within 2 mV.
