@@ -150,17 +150,23 @@ echo "leak_n5_na = $&leak_n5"
 
 * ---- Floating node capacitance outside the units ------------------------------------------
 * The plates of one floating node are driven together at 1 MHz with every other node at AC
-* ground, and the units on either side, read at unit 1, are taken off.
+* ground, and the units on either side are taken off. C1 is smaller than the other units by
+* X's load, so it is read on its own, and each share is given of a whole unit, read at unit 2.
 alter @vt1[acmag] = 1
 ac lin 1 1meg 1meg
-let unit = imag(i(vb1))/(2*pi*1e6)
-set unit = "$&unit"
+let c1 = imag(i(vb1))/(2*pi*1e6)
+set c1 = "$&c1"
 alter @vt1[acmag] = 0
+alter @vt2[acmag] = 1
+ac lin 1 1meg 1meg
+let unit = imag(i(vb2))/(2*pi*1e6)
+set unit = "$&unit"
+alter @vt2[acmag] = 0
 * Floating nodes of a stack: X with T1, and each chain node with the plates it joins.
 alter @vx[acmag] = 1
 alter @vt1[acmag] = 1
 ac lin 1 1meg 1meg
-let share = -imag(i(vx) + i(vt1))/(2*pi*1e6)/$unit*100 - 100
+let share = (-imag(i(vx) + i(vt1))/(2*pi*1e6) - $c1)/$unit*100
 echo "floating_x_pct = $&share"
 alter @vx[acmag] = 0
 alter @vt1[acmag] = 0
@@ -171,7 +177,12 @@ foreach index 1 2 3 4 5
   alter @vb{$index}[acmag] = 1
   alter @vt{$below}[acmag] = 1
   ac lin 1 1meg 1meg
-  let share = -imag(i(vn$index) + i(vb$index) + i(vt$below))/(2*pi*1e6)/$unit*100 - 200
+  if $index = 1
+    let units = $c1 + $unit
+  else
+    let units = 2*$unit
+  end
+  let share = (-imag(i(vn$index) + i(vb$index) + i(vt$below))/(2*pi*1e6) - units)/$unit*100
   echo "floating_n{$index}_pct = $&share"
   alter @vn{$index}[acmag] = 0
   alter @vb{$index}[acmag] = 0

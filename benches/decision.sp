@@ -7,7 +7,6 @@ Hutsar comparator decision time at 1 mV overdrive, loaded by the array
 
 .param level = 0.5
 .param overdrive = 1m
-.param qinit = 0
 
 * ---- Supplies ------------------------------------------------------------------------------
 * The comparator has its own supply source, so its current is read apart from the array's
@@ -19,14 +18,18 @@ Rcomp    comp_src  vdd_comp  0.5
 XCdec    vdd_comp  0         cap_cmim w=50u l=50u m=1
 
 * ---- Array at the level --------------------------------------------------------------------
-* The VREF pin is driven at the level. pre and top1 put X and C1 there, then pre opens and
-* X floats on the array. gnd1 to gnd6 stay on and every other control stays off.
+* top1 and gnd1 put C1 on X from the start; every other control stays off. The bench's level
+* source holds X through a 100 kohm kit resistor: it sets X in the operating point, and with
+* C1 its time constant is 0.4 us, so X floats on the array during each 1 ns decision. The
+* precharge switch is not used: its gates barely conduct near 0.5 V at ss_cold, which left X
+* creeping towards the level through the strobe, and in the converter X reaches a level by
+* sharing charge, never through it.
 Vref     vref_src  0         {level}
 Rref     vref_src  vref      200
-Vpre     pre_src   0         pwl(0 0 5n 0 5.2n {vdd} 100n {vdd} 100.2n 0)
-Rpre     pre_src   ctl1      1k
-Vtop     top_src   0         pwl(0 0 5n 0 5.2n {vdd})
-Rtop     top_src   ctl8      1k
+Vlev     lev_src   0         {level}
+XRlev    lev_src   x         0         rppd w=0.5e-6 l=190e-6 m=1 b=0
+Rctl1    ctl1      0         1k
+Rctl8    ctl8      vdd       1k
 Rctl0    ctl0      0         1k
 Rctl2    ctl2      vdd       1k
 Rctl3    ctl3      vdd       1k
@@ -60,23 +63,28 @@ Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ct
 + hutsar_array
 
 * ---- Held input ----------------------------------------------------------------------------
-* The source resistance is the largest allowed (5 kohm), onto a hold-sized kit capacitor.
-Vinp     inp_src   0         {level + overdrive}
-Rinp     inp_src   inp       5k
+* The held input is a hold-sized kit capacitor. It first sits 30 mV on the side opposite to
+* the coming decision, for a presetting strobe, and steps to the trial value at 80 ns. Its
+* 200 ohm source settles that step to far below 1 uV by the measured strobe.
+.param preset = 0
+Vinp     inp_src   0         pwl(0 {level + preset} 80n {level + preset} 80.2n {level + overdrive})
+Rinp     inp_src   inp       200
 XCinp    inp       0         cap_cmim w=51.6u l=51.6u m=1
 
 * ---- Comparator ----------------------------------------------------------------------------
-* EN rises 125 ns before the strobe, as in the converter (cycle 3 against cycle 5). The
-* strobe stays high for a whole cycle, and falls inside the run that reads power.
+* EN rises 125 ns before the measured strobe, as in the converter (cycle 3 against cycle 5).
+* A presetting strobe from 60 to 75 ns leaves the SR latch in the state opposite to the
+* coming decision, so Q always moves (at 20 ns the preamplifier had not yet settled at
+* ss_cold). An initial condition on the latch would be lost when the operating point needs
+* ngspice's transient fallback. The measured strobe stays high for a whole cycle, and falls
+* inside the run that reads power.
 Ven      en_src    0         pwl(0 0 5n 0 5.2n {vdd})
 Ren      en_src    en        1k
-Vstrobe  st_src    0         pwl(0 0 130n 0 130.2n {vdd} 192.5n {vdd} 192.7n 0)
+Vstrobe  st_src    0         pwl(0 0 60n 0 60.2n {vdd} 75n {vdd} 75.2n 0 130n 0 130.2n {vdd}
++                                192.5n {vdd} 192.7n 0)
 Rstrobe  st_src    strobe    100
 Xcomp    inp x strobe en q vdd_comp 0 hutsar_comp
 XCq      q         0         cparasitic C=5f
-
-* The SR latch starts in the state opposite to the coming decision, so Q always moves.
-.ic v(xcomp.xlatch.qi)={qinit} v(xcomp.xlatch.qbi)={vdd - qinit}
 
 .csparam supply = {vdd}
 .tran 0.1n 205n
@@ -89,29 +97,30 @@ set half = $&half
 set worst = 0
 
 * ---- Levels and signs ----------------------------------------------------------------------
-* The opening pre switch moves X by its charge injection, so a first run without a strobe
-* reads X just before the strobe and the overdrive is set about that value.
+* The comparator's enable and the presetting decision move X through the input pairs'
+* capacitance, so for each level and sign a first run without the measured strobe reads X
+* just before it, and the overdrive is set about that value.
 set step = 0
 foreach level 0.0125 0.3 0.5 0.6 0.7875
-  alterparam level = $level
-  alterparam overdrive = 0
-  alterparam qinit = 0
-  reset
-  tran 0.1n 128n
-  let pedestal = v(x)[length(v(x)) - 1] - $level
-  set pedestal = $&pedestal
-  let pedestal_mv = abs(pedestal)*1000
-  if pedestal_mv > $step
-    set step = $&pedestal_mv
-  end
-  destroy all
-
   foreach sign 1 -1
-    let overdrive = $pedestal + $sign*1m
-    let initial = (1 - $sign)*$half
+    let preset = 0 - 30m*($sign)
     alterparam level = $level
+    alterparam preset = $&preset
+    alterparam overdrive = 0
+    reset
+    tran 0.1n 128n
+    let pedestal = v(x)[length(v(x)) - 1] - $level
+    set pedestal = $&pedestal
+    let pedestal_mv = abs(pedestal)*1000
+    if pedestal_mv > $step
+      set step = $&pedestal_mv
+    end
+    destroy all
+
+    let overdrive = $pedestal + $sign*1m
+    alterparam level = $level
+    alterparam preset = $&preset
     alterparam overdrive = $&overdrive
-    alterparam qinit = $&initial
     reset
 
     * Only the run that reads power goes on through the latch's reset.
@@ -120,11 +129,11 @@ foreach level 0.0125 0.3 0.5 0.6 0.7875
     else
       tran 0.1n 140n
     end
-    meas tran strobe_rise when v(strobe)=$half rise=1
+    meas tran strobe_rise when v(strobe)=$half rise=2
     if $sign > 0
-      meas tran q_cross when v(q)=$half rise=1
+      meas tran q_cross when v(q)=$half rise=1 td=129n
     else
-      meas tran q_cross when v(q)=$half fall=1
+      meas tran q_cross when v(q)=$half fall=1 td=129n
     end
     let delay = (q_cross - strobe_rise)*1e9
     if delay > $worst

@@ -25,6 +25,10 @@ WIRE_AF_PER_UM = 27.5
 # ---- Unit and wire estimates ---------------------------------------------------------------
 
 UNIT_HALF_UM = 36.5
+# C1 is precharged and shares with C2 while X hangs on its top plate. X's load (comparator input,
+# wire and switch junctions, about 75 fF at tt) would take part in that share and lift level 1
+# by 3.7 mV, so each half of C1 is smaller by that much capacitance (about 25 um2).
+C1_HALF_UM = 36.15
 BOTTOM_PLATE_FF = 28.5
 JOIN_UM = {1: 90, 7: 90}
 JOIN_DEFAULT_UM = 70
@@ -37,7 +41,7 @@ X_UM = 100
 # so the loss grows with the number of kept units. A unit that is kept steps a kit capacitor
 # on its bottom plate by VREF as its bottom joins the chain, which puts a fixed Cc/Cu share of
 # VREF onto the unit below it. Sides in um by kept unit.
-BOOST_SIDE_UM = {1: 5.85, 2: 6.65, 3: 6.95, 4: 6.35, 5: 5.15}
+BOOST_SIDE_UM = {1: 6.93, 2: 7.92, 3: 7.63, 4: 6.85, 5: 5.82}
 
 # ---- Switch sizes --------------------------------------------------------------------------
 
@@ -170,7 +174,8 @@ def build():
         top, bottom = f"T{unit}", ("VSS" if unit == UNITS else f"B{unit}")
         for half in "ab":
             sheet.capacitor(x + (0 if half == "a" else 150), -800, MIM, f"C{unit}{half}", top, bottom,
-                            UNIT_HALF_UM, "half of a 4 pF unit, common centroid")
+                            C1_HALF_UM if unit == 1 else UNIT_HALF_UM,
+                            "half of C1, less X's load" if unit == 1 else "half of a 4 pF unit, common centroid")
         join = JOIN_UM.get(unit, JOIN_DEFAULT_UM)
         sheet.capacitor(x, -600, WIRE, f"Cwt{unit}", top, "VSS", wire_ff(join),
                         f"top plate wire, {join} um")

@@ -75,8 +75,7 @@ value.
 
 A longer switch NMOS was planned against hold leakage. Single-device runs at ff_hot gave 5.1 nA
 per um of width at L = 0.13 um, 28 nA at 0.3 um and 36 nA at 0.5 um, so the switch NMOS stays
-at minimum length. The track error at ss_cold (7.35 mV at 0.5 V, where neither half of the gate
-conducts well) is still open.
+at minimum length. The track error at ss_cold that remained (7.35 mV at 0.5 V) is failure 11.
 
 8. Level drift of 9.5 mV at ff_hot
 ==================================
@@ -124,3 +123,45 @@ body effect of a well at VDD. A wider or longer NMOS leaked past the hold drift 
 (failure 7). The PMOS well now follows VIN while tracking, through a small PMOS, and returns to
 VDD for the hold. The track error at ss_cold is 0.56 mV. The well's return adds about 2 mV of
 pedestal on VH, which is the same for every input within 2 mV.
+
+12. Level 1 was 3.7 mV high at tt
+=================================
+
+After C1 was precharged straight from VREF (failure 10), the all-ones trial levels at tt were
+403.7, 602.7, 700.4, 749.9, 774.7 and 786.6 mV, 3.75 mV from nominal at worst against the
+0.25 LSB that the review's finding 2 asks for. X hangs on C1's top plate while C1 is
+precharged and shares with C2, so X's load (the comparator's input, the X wire and switch
+junctions, about 75 fF at tt) takes part in the share and lifts level 1 by Cx/4Cu of VREF.
+Each half of C1 is now 36.15 um instead of 36.5 um, smaller by that capacitance, and the five
+lift boosts were sized again from one array run per boost at tt, each 0.5 um larger, solved
+as a triangular set (levels 2 to 6 depend on boosts 1 to 5 in turn). The all-ones levels are
+now within 0.04 mV of nominal at tt. The array bench read its floating-node shares against C1;
+with C1 smaller they read about 2 % of Cu too high, so the shares are now taken of a whole
+unit, read at unit 2.
+
+13. Decision time bench read no decision at ss_cold
+===================================================
+
+Three causes, one after another. The bench set X through the precharge gate with VREF at the
+level, and near 0.5 to 0.6 V at 1.08 V and -40 C neither half of that gate conducts, so X was
+still creeping by up to 85 mV when the strobe came, and the run that read the pedestal and the
+run that decided started from different operating points. Initial conditions on X and C1 did
+not help: the operating point needs ngspice's transient fallback here, and that drops them,
+as it also dropped the initial state of the SR latch, so Q sometimes already stood where the
+decision would put it and never crossed. The bench now holds X at the level through a 100 kohm
+kit resistor (0.4 us with C1, so X floats during a 1 ns decision) and does not use the
+precharge gate; a presetting strobe with the input 30 mV on the other side puts the SR latch
+in the opposite state; and the pedestal is read for each sign with the same presetting
+decision. A presetting strobe at 20 ns still failed at ss_cold, because the preamplifier had
+not settled 15 ns after its enable; it is now at 60 ns.
+
+14. Offset sigma 4.85 mV at ss_hot and 0.7875 V
+===============================================
+
+At the highest decision level only the NMOS input pair works, and the preamplifier's gain is
+about 4 at ss_hot, so the latch's offset reaches the input little divided. The latch's input
+pair was 2 um2 a device and its cross-coupled pairs 0.13 um2, which the kit's mismatch model
+gives about 3.9 mV and 11 mV of threshold sigma. Sixteen samples at ss_hot and 0.7875 V gave
+4.14 mV with the latch's input pair at 8 um2 and 3.29 mV with the cross-coupled devices also
+at 1 um2 (2 um by 0.5 um). An earlier try, twice the area of the preamplifier's NMOS pair,
+had given 4.39 mV at tt on an older design and put more charge on X, and was not kept.

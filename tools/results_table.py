@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# results_table.py    README results table from a sign-off run
+# ------------------------------------------------------------------------------------------
+
+"""Print the README's results table from the report of one `signoff run`.
+
+Rows and limits come from the configuration and the limits file it includes; figures at each
+corner come from the run's spec/values.csv (the worst over the other run settings, such as the
+offset bench's levels); each row's status comes from report.json.
+Run: python3 tools/results_table.py RUN_FOLDER "RUN NAME" > table.md
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CONFIG = Path("signoff/hutsar.toml")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def spec_rows(config):
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += tomllib.loads(Path(data["include"]).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def corner_figures(values_csv):
+    worst = defaultdict(dict)
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            value = float(record["value"])
+            old = worst[record["row"]].get(corner)
+            worst[record["row"]][corner] = value if old is None else max(old, value)
+    return worst
+
+
+def statuses(report_json):
+    report = json.loads(Path(report_json).read_text())
+    found = {}
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"].startswith("pending/"):
+            continue
+        status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+        if "pending" in item:
+            status = "pending"
+        found[item["name"]] = status
+    return found
+
+
+def limit(row):
+    return f"<= {row['max']}" if "max" in row else f">= {row['min']}"
+
+
+def main():
+    folder, run_name = Path(sys.argv[1]), sys.argv[2]
+    figures = corner_figures(folder / "spec" / "values.csv")
+    status = statuses(folder / "report.json")
+    print("| row | limit | unit | " + " | ".join(CORNERS) + " | from | status |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    for row in spec_rows(CONFIG):
+        name = row["name"]
+        cells = []
+        for corner in CORNERS:
+            value = figures.get(name, {}).get(corner)
+            cells.append("" if value is None else f"{value:.4g}")
+        measured = name in figures
+        source = "schematic" if measured else "not measured"
+        if row.get("stretch"):
+            value = figures.get(name, {})
+            met = bool(value) and all(
+                (v <= row["max"]) if "max" in row else (v >= row["min"]) for v in value.values())
+            state = ("met" if met else "missed" if value else "not measured") + " (stretch, printed only)"
+        else:
+            state = status.get(name, "not judged")
+        print(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+              + f" | {source} | {state} |")
+    print()
+    print(f"Figures from the run '{run_name}'. Blank: not measured at that corner.")
+
+
+if __name__ == "__main__":
+    main()
