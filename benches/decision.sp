@@ -10,9 +10,11 @@ Hutsar comparator decision time at 1 mV overdrive, loaded by the array
 
 * ---- Supplies ------------------------------------------------------------------------------
 * The comparator has its own supply source, so its current is read apart from the array's
-* drivers.
+* drivers. Both supplies are decoupled on chip; without XCdeca two runs at tt stopped with
+* "timestep too small" on vdd 1.5 ns after the operating point.
 Vsupply  vdd_src   0         {vdd}
 Rsupply  vdd_src   vdd       0.5
+XCdeca   vdd       0         cap_cmim w=50u l=50u m=1
 Vcomp    comp_src  0         {vdd}
 Rcomp    comp_src  vdd_comp  0.5
 XCdec    vdd_comp  0         cap_cmim w=50u l=50u m=1
