@@ -25,27 +25,31 @@ layout.
      - status
    * - 1
      - blocking
-     - Cu = 4 pF as two 36.5 um halves, dropped units bypassed, plate and wire loads in the
-       schematic
+     - Cu = 4 pF as two 36.5 um halves (C1 36.15 um, finding 2), dropped units bypassed,
+       plate and wire loads in the schematic
      - array bench: ``share_*_pct``, ``floating_*_pct``, ``x_charge_fc``
-     - Measured. Each floating chain node is 2.0 to 2.8 % of Cu with the lift boost capacitors
-       and 1.4 % without them, against the plan's 0.8 %. Open for the model rows.
+     - Measured. X is 1.06 % of Cu, and each floating chain node 2.7 to 3.8 % with the lift
+       boost capacitors (1.4 % without them), against the plan's 0.8 %. The boost takes the
+       compression out at tt; over all codes it is open for the model rows (pending).
    * - 2
      - blocking
      - lift boost from each kept unit (kit capacitors stepped from VREF)
      - array bench ``ones_error_mv`` (own row all_ones_levels), convert ``level61_*_mv``
-     - All-ones levels within 0.25 LSB at tt. Codes whose kept units are not contiguous are
-       overcorrected by up to about 6 mV, which costs code 47 one LSB.
+     - Met: the all-ones levels are within 0.04 mV at tt, with C1 made smaller by X's load
+       (failure note 12). Codes whose kept units are not contiguous are overcorrected by a
+       few mV, so code 47 reads 46 at tt and 48 at ss_hot and ff_hot, within the 1 LSB row.
    * - 3
      - blocking
      - X budget 32 fF, offset row at the pair hand-over
      - offset bench ``inn_balance_ff``, array bench ``x_charge_fc``
-     - Open. The input pairs put 53 to 70 fF on X near balance.
+     - Open against the plan's budget: the input pairs put 54 to 70 fF on X near balance
+       and 38 to 66 fF averaged over the range (tt). Its share in the first precharge is
+       taken out by C1's size, and the offset row is met at the pair hand-over.
    * - 4
      - blocking
      - leakage budget 0.5 nA a node, level drift with six units held 1 us
      - drift bench ``level_drift_mv`` (row level_drift, ff_hot)
-     - See the results table.
+     - Met: 2.3 mV at ff_hot, against 6 mV.
    * - 5
      - serious
      - drivers open old paths before new ones close (long-L delay and NAND in every driver)
@@ -56,23 +60,26 @@ layout.
      - serious
      - offset at 0.0125, 0.5 and 0.7875 V, decision time at five levels
      - rows offset_sigma and decision_time
-     - See the results table. Offset misses at 0.7875 V.
+     - Met at every corner and level: offset sigma at most 3.29 mV (ss_hot, 0.7875 V) after
+       the latch's pairs were enlarged (failure note 14); decision time at most 1.8 ns.
    * - 7
      - serious
      - corner ss_hot
      - decision_time and code_centres at ss_hot
-     - See the results table.
+     - Met: decision time 1.8 ns and codes within 1 LSB at ss_hot.
    * - 8
      - serious
      - TG with half-size dummies, 4 pF CH, four-clock track window
      - drift bench ``hold_drift_mv`` (ff_hot), ``track_error_mv`` (own row track_settling)
-     - Hold drift is within its limit at ff_hot. Tracking at ss_cold misses by 7 mV near
-       0.5 V, where neither half of the gate conducts well.
+     - Met. Hold drift 4.1 mV at ff_hot; the track error after a full-scale step through
+       5 kohm is at most 0.58 mV (ss_cold), since the switch PMOS's well follows VIN while
+       tracking (failure note 11).
    * - 9
      - serious
      - CI time table, 16 samples, short searches
      - per-bench times in the README
-     - Measured. One whole-converter run takes about 7 CPU minutes at tt.
+     - Measured. One whole-converter run takes about 7.5 core-minutes at tt (README, Run
+       time).
    * - 10
      - minor
      - sharing rule limited to k <= 4
@@ -95,4 +102,5 @@ short.
    boost was sized on that schematic. Status: fixed.
 3. No largest VIN source resistance was given. It is now 5 kohm (README, Ports), the hold
    capacitor is 4 pF, and the acceptance bench drives VIN through 5 kohm with a full-scale step
-   just before each track. Status: fixed at tt. Tracking at ss_cold is still open (finding 8).
+   just before each track. The own row track_settling holds the track error after that step
+   within 1 mV at every corner. Status: fixed.
