@@ -3,9 +3,7 @@
 # comparator_cells.py    Types out the preamp and latch schematics
 # ------------------------------------------------------------------------------------------
 
-import pathlib
-
-from kit_sheet import mos, rppd, schematic, wire
+from kit_sheet import mos, rppd, wire, write
 
 # ---- Preamplifier --------------------------------------------------------------------------
 
@@ -107,7 +105,5 @@ LATCH = [
 ]
 
 if __name__ == "__main__":
-    here = pathlib.Path(__file__).resolve().parent
-    script = pathlib.Path(__file__).name
-    (here / "hutsar_preamp.sch").write_text(schematic(PREAMP_PORTS, PREAMP, script, columns=6, pitch=360))
-    (here / "hutsar_latch.sch").write_text(schematic(LATCH_PORTS, LATCH, script, columns=6, pitch=360))
+    write(__file__, "hutsar_preamp", PREAMP_PORTS, PREAMP, columns=6, pitch=360)
+    write(__file__, "hutsar_latch", LATCH_PORTS, LATCH, columns=6, pitch=360)

@@ -3,9 +3,7 @@
 # gen_th.py    Types out the track-and-hold schematic
 # ------------------------------------------------------------------------------------------
 
-import pathlib
-
-from kit_sheet import mim, mos, schematic, wire
+from kit_sheet import mim, mos, wire, write
 
 # ---- Track-and-hold ------------------------------------------------------------------------
 
@@ -56,6 +54,4 @@ DEVICES = [
 ]
 
 if __name__ == "__main__":
-    here = pathlib.Path(__file__).resolve().parent
-    script = pathlib.Path(__file__).name
-    (here / "hutsar_th.sch").write_text(schematic(PORTS, DEVICES, script, columns=4, pitch=420))
+    write(__file__, "hutsar_th", PORTS, DEVICES, columns=4, pitch=420)

@@ -6,6 +6,8 @@
 """Each device is a tuple (symbol kind, pins, attributes, note). Every pin gets a short wire
 and a net label, so a sheet needs no other wiring."""
 
+import pathlib
+
 HEADER = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 KIT = "sg13g2_pr/"
 
@@ -75,3 +77,10 @@ def schematic(ports, devices, script, columns, pitch):
             flip = 1 if dx > 0 else 0
             lines.append(f"C {{lab_pin.sym}} {x2} {y2} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
     return "\n".join(lines) + "\n"
+
+
+def write(generator, cell, ports, devices, columns, pitch):
+    """Write cells/CELL.sch beside the generator script whose __file__ is given."""
+    script = pathlib.Path(generator).resolve()
+    text = schematic(ports, devices, script.name, columns=columns, pitch=pitch)
+    (script.parent / f"{cell}.sch").write_text(text)
