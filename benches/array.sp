@@ -3,8 +3,6 @@ Hutsar unit-capacitor array trial levels, node parasitics and leakage
 * array.sp    Array trial levels, node parasitics and leakage
 * ------------------------------------------------------------------------------------------
 
-.include $ROOT/spice/hutsar_comp.spice
-
 .param tclk = 62.5n
 
 * ---- Supplies and reference ----------------------------------------------------------------
@@ -28,27 +26,7 @@ Vcmp     cmp_src  0        pwl(0 0 {17.5*tclk} 0 {17.5*tclk + 0.2n} {vdd})
 Rcmp     cmp_src  cmp      1k
 
 * ---- Array and sequencer -------------------------------------------------------------------
-Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
-+ ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
-+ hutsar_array
-* The comparator loads X, never strobed. Its input charge depends on the other input, which
-* sits at the code-61 input, as in the conversion whose first trials are all kept.
-Vinp     inp_top  0        {vref*61.5/64}
-Xcomp    inp_top  x        0        vdd      cmp_open vdd 0 hutsar_comp
-
-Ain      [cmp rst_n clk] [dcmp drst dclk] seq_in
-Aseq [dcmp drst dclk] [den dd5 dd4 dd3 dd2 dd1 dd0 deoc dtrack dstrobe dctl29 dctl28 dctl27
-+ dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18 dctl17 dctl16 dctl15 dctl14
-+ dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4 dctl3 dctl2 dctl1 dctl0] seq
-Aout [dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18
-+ dctl17 dctl16 dctl15 dctl14 dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4
-+ dctl3 dctl2 dctl1 dctl0] [ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22 ctl21 ctl20 ctl19
-+ ctl18 ctl17 ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2
-+ ctl1 ctl0] seq_out
-
-.model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
-.model seq     d_cosim    (simulation="$ROOT/build/hutsar_seq.so" delay=1n)
+.include array_sequencer.inc
 
 * ---- Array with every switch open, for parasitics and leakage ------------------------------
 * Each floating node is held by its own source at its level in the six-unit all-ones stack,
@@ -137,16 +115,13 @@ echo "ones_error_mv = $&ones_error"
 op
 let leak_x = abs(i(vx) + i(vt1))*1e9
 echo "leak_x_na = $&leak_x"
-let leak_n1 = abs(i(vb1) + i(vn1) + i(vt2))*1e9
-echo "leak_n1_na = $&leak_n1"
-let leak_n2 = abs(i(vb2) + i(vn2) + i(vt3))*1e9
-echo "leak_n2_na = $&leak_n2"
-let leak_n3 = abs(i(vb3) + i(vn3) + i(vt4))*1e9
-echo "leak_n3_na = $&leak_n3"
-let leak_n4 = abs(i(vb4) + i(vn4) + i(vt5))*1e9
-echo "leak_n4_na = $&leak_n4"
-let leak_n5 = abs(i(vb5) + i(vn5) + i(vt6))*1e9
-echo "leak_n5_na = $&leak_n5"
+* Each chain node joins the bottom plate of its unit to the top plate of the unit below.
+foreach index 1 2 3 4 5
+  let below = $index + 1
+  set below = "$&below"
+  let leak = abs(i(vb$index) + i(vn$index) + i(vt$below))*1e9
+  echo "leak_n{$index}_na = $&leak"
+end
 
 * ---- Floating node capacitance outside the units ------------------------------------------
 * The plates of one floating node are driven together at 1 MHz with every other node at AC

@@ -30,15 +30,17 @@ def spec_rows(config):
     return rows + data.get("spec", [])
 
 
-def corner_figures(values_csv):
-    worst = defaultdict(dict)
+def corner_figures(values_csv, rows):
+    """Worst figure of each row at each corner: the largest under a maximum, the smallest
+    under a minimum."""
+    values = defaultdict(lambda: defaultdict(list))
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
-            value = float(record["value"])
-            old = worst[record["row"]].get(corner)
-            worst[record["row"]][corner] = value if old is None else max(old, value)
-    return worst
+            values[record["row"]][corner].append(float(record["value"]))
+    pick = {row["name"]: (max if "max" in row else min) for row in rows}
+    return {name: {corner: pick[name](found) for corner, found in corners.items()}
+            for name, corners in values.items()}
 
 
 def statuses(report_json):
@@ -60,11 +62,12 @@ def limit(row):
 
 def main():
     folder, run_name = Path(sys.argv[1]), sys.argv[2]
-    figures = corner_figures(folder / "spec" / "values.csv")
+    rows = spec_rows(CONFIG)
+    figures = corner_figures(folder / "spec" / "values.csv", rows)
     status = statuses(folder / "report.json")
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | from | status |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
-    for row in spec_rows(CONFIG):
+    for row in rows:
         name = row["name"]
         cells = []
         for corner in CORNERS:
