@@ -14,7 +14,7 @@ RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists seq convert check clean
+.PHONY: all netlists seq convert test levels check clean
 
 all: netlists seq
 
@@ -49,12 +49,37 @@ $(BUILD):
 convert: all
 	signoff sim signoff/hutsar.toml convert --corner tt
 
-check: all
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+# The levels bench at all four corners, outside CI. ss_hot is not a corner of the array's own
+# configuration, so its run goes through the converter's.
+levels: all
+	mkdir -p $(BUILD)/levels
+	signoff sim signoff/hutsar_array.toml levels --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(BUILD)/levels/array > $(BUILD)/levels/array.log 2>&1 & \
+	signoff sim signoff/hutsar.toml levels --corner ss_hot \
+	    --out $(BUILD)/levels/ss_hot > $(BUILD)/levels/ss_hot.log 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	cat $(BUILD)/levels/array.log $(BUILD)/levels/ss_hot.log; exit $$status
+
+# Both configurations run at once: the array's three levels runs are the longest single runs
+# of the check and would otherwise wait for the converter's.
+check: all test
+	@status=0; pids=; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/check_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "== core time of each bench"; python3 tools/bench_times.py || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(BUILD)/check_$$name.log; \
+	    tail -n 1 $(BUILD)/check_$$name.log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== core time of each bench"; \
+	for config in $(CONFIGS); do \
+	    python3 tools/bench_times.py build/signoff/$$(basename $$config .toml)/spec || status=1; \
+	done; \
 	echo "== pending (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:

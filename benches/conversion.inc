@@ -60,20 +60,14 @@ save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(xadc.vh) v(vdd) v(vdd_src) 
 run
 
 * ---- Codes ---------------------------------------------------------------------------------
-* A conversion's code is read in the cycle after its end of conversion edge.
+* A conversion's code is read in the cycle after its end of conversion edge. The post script
+* compares the codes with the acceptance codes 2, 16, 32, 47 and 61.
 let tc = 16*tclk
-let expected = vector(5)
-let expected[0] = 2
-let expected[1] = 16
-let expected[2] = 32
-let expected[3] = 47
-let expected[4] = 61
 compose inputs values 0.03125 0.20625 0.40625 0.59375 0.76875
-let worst = 0
+let pedestals = vector(5)
 let n = 0
 repeat 5
   let t = tclk + (n + 1)*tc + 0.5*tclk
-  let code = 0
   meas tran level5 find v(d5) at=$&t
   meas tran level4 find v(d4) at=$&t
   meas tran level3 find v(d3) at=$&t
@@ -89,13 +83,15 @@ repeat 5
   meas tran held find v(xadc.vh) at=$&held_at
   let held_error = (held - inputs[n])*1000
   echo "held{$&index}_error_mv = $&held_error"
-  let error = abs(code - expected[n])
-  if error > worst
-    let worst = error
-  end
+  let pedestals[n] = held_error
   let n = n + 1
 end
-echo "code_error_lsb = $&worst"
+
+* The part of the pedestal that moves with the input is a linearity error; the rest is offset.
+let pedestal_span = vecmax(pedestals) - vecmin(pedestals)
+let pedestal_worst = vecmax(abs(pedestals))
+echo "held_pedestal_mv = $&pedestal_worst"
+echo "held_pedestal_span_mv = $&pedestal_span"
 
 * ---- Power over the third conversion -------------------------------------------------------
 let start = tclk + 2*tc

@@ -104,3 +104,110 @@ short.
    capacitor is 4 pF, and the acceptance bench drives VIN through 5 kohm with a full-scale step
    just before each track. The own row track_settling holds the track error after that step
    within 1 mV at every corner. Status: fixed.
+
+3. Findings of the linearity review
+===================================
+
+After the first converter landed, its array was run with forced decisions so that all 63
+transition levels appeared at X, and a charge model was fitted to them. The findings that
+followed are listed below with the fix taken and the run that covers each. Status figures are
+from the runs named in the README (schematic; no block is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 11
+     - blocking
+     - lift boost removed; step nodes S1 to S6 with kit capacitors from X and from each kept
+       unit's bottom plate, sized by a minimax fit over tt, ss_cold and ff_hot
+     - levels bench, all 63 transitions; row array_dnl of the array's configuration
+     - STATUS11
+   * - 12
+     - serious
+     - the levels bench holds the comparator's other input at each transition for the whole
+       conversion
+     - levels bench
+     - Built: one forced conversion per transition, 63 a corner.
+   * - 13
+     - serious
+     - sizes by a fit, with X to S1 kept only because the fit asks for it (50.6 fF)
+     - charge model (model/array_charge.py); levels bench
+     - Built. The fit on the model was corrected twice on the transistor levels.
+   * - 14
+     - serious
+     - one minimax fit over tt, ss_cold with wcs passives and ff_hot with bcs passives
+     - levels bench at tt, ss_cold and ff_hot in CI, ss_hot by ``make levels``
+     - STATUS14
+   * - 15
+     - serious
+     - one forced conversion per transition, other input held throughout
+     - levels bench; a whole-converter code-transition run at tt outside CI
+     - The levels bench is built. The whole-converter code-transition run is not built yet
+       (listed in signoff/pending).
+   * - 16
+     - serious
+     - comparator offset budget kept at 3 mV; no change to the input pairs
+     - row offset_sigma
+     - STATUS16
+   * - 17
+     - minor
+     - every step-node edge taken from the drivers' make phase: S_w rises as top_w closes and
+       falls as byp_w or reset closes, held high by the raw bypass control in between
+     - levels bench; the planted circuit fault (not built yet)
+     - Built. Cycle 1 is the exception noted under finding 21.
+
+4. Review of the step-node compensation
+=======================================
+
+The compensation as first sized was given, with the specification and the plan, to one reviewer
+who had no part in it. The reviewer worked cases on the charge model and by hand and ran no
+circuit. Its four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - severity
+     - failing case and fix
+     - test or run
+     - status
+   * - 18
+     - blocking
+     - The model raised S1 at the first trial, while the circuit holds it high from the
+       precharge, so X to S1 was sized for a 20 fC kick that never comes (every upper-half
+       transition 5 mV off, INL 0.55 LSB at ss_cold). The model was mended and the sizes were
+       corrected on transistor levels (design failure 16).
+     - test ``test_unit_one_steps_from_the_precharge`` and
+       ``test_every_step_is_a_driven_node``; levels bench
+     - Fixed.
+   * - 19
+     - serious
+     - The charge model leaves out switch charge injection. The thick-oxide ground switch leaves
+       3 to 6 fC on a kept unit's bottom plate (on the model, DNL 0.57 at ff_hot). Each ground
+       switch of units 1 to 5 has a half-size shorted dummy, and the final sizes are corrected on
+       the transistor levels, which hold every injection (design failure 17).
+     - levels bench
+     - STATUS19
+   * - 20
+     - serious
+     - The comparator's input charge depends on its other input (about 0.1 LSB of INL). The
+       sizes are corrected on transistor levels taken with the other input at each transition.
+     - levels bench
+     - Fixed by the method: the model is not used for the final sizes.
+   * - 21
+     - minor
+     - Budgets exceeded: X is 83 to 88 fF without its compensation and each bottom plate
+       island 37 to 38.5 fF, against 32 fF; S2 settles in about 6 ns, not 1 ns; in cycle 1, S1
+       rises and S2 to S6 glitch as reset opens, before the precharge closes. The node budgets
+       stand exceeded, and the compensation is sized with the measured values. The settling
+       comment was corrected; the cycle 1 edges fall while X is driven and every bottom plate is
+       grounded, so they move no charge that is kept.
+     - array bench node figures; levels bench
+     - Recorded.

@@ -165,3 +165,43 @@ gives about 3.9 mV and 11 mV of threshold sigma. Sixteen samples at ss_hot and 0
 4.14 mV with the latch's input pair at 8 um2 and 3.29 mV with the cross-coupled devices also
 at 1 um2 (2 um by 0.5 um). An earlier try, twice the area of the preamplifier's NMOS pair,
 had given 4.39 mV at tt on an older design and put more charge on X, and was not kept.
+
+15. Four codes missing at tt
+============================
+
+The levels bench, which forms every one of the 63 code transitions once through the sequencer
+with forced decisions, showed the landed array at tt with DNL -1.98 and +0.72 LSB, endpoint INL
++1.92 LSB and codes 7, 15, 31 and 47 missing (ss_cold: DNL -2.04, INL +1.92; ff_hot: DNL -1.74,
+INL +1.70). The five acceptance inputs still converted within 1 LSB, since they sit in codes
+where the lift boost happens to fit. Every trial lifts the floating islands of the stack, and
+each island's parasitic takes its charge through all the units below it, so the loss is the
+product of two bit-dependent terms and grows quadratically with the code. The lift boost put a
+fixed charge onto the unit below each kept unit, which is linear in the bits. Sized on the
+all-ones stack it overcorrected every stack without unit 1. The boost was removed. Six step
+nodes now rise from 0 to VREF while their unit is in the stack, and 18 kit capacitors from X
+and from each kept unit's bottom plate to those nodes put back the island charge as each unit
+lifts the stack. Their sizes come from a minimax fit of DNL and INL over tt, ss_cold and ff_hot
+together. The fit was first made on the charge model and then corrected twice on the
+transistor levels (README, Array linearity).
+
+16. Compensation fitted to a step that the circuit never makes
+==============================================================
+
+The first fit of the compensation ran on a charge model in which S1 rose at the first trial.
+In the circuit S1 is high from the precharge on, since unit 1's top switch is closed from then.
+The capacitor from X to S1 had been sized for a charge kick of about 20 fC that never came, and
+the model put every upper-half transition 5 mV higher than the transistors did. The model now
+holds S1 high from the precharge, a test checks that every step that the model's switch pattern
+raises is one of its driven nodes, and the later fits were corrected on transistor levels.
+
+17. DNL of +0.56 LSB at code 7 at ff_hot
+========================================
+
+With the compensation in place the transistor levels at tt and ff_hot still had their worst
+DNL at codes 7 and 15 (+0.45 and +0.56 LSB at code 7). Transitions 8 and 16, which keep no unit,
+sat 4 to 6 mV above their neighbours 7 and 15, which keep two and three units. Each kept unit's
+bottom plate floats as its thick-oxide ground switch (6 um by 0.45 um) opens, and takes about
+half of that switch's channel charge, a fixed negative charge per kept unit. Each ground switch
+of units 1 to 5 now has a shorted half-size dummy on the plate, turned on by a local inverter
+from the switch's own gate, so that the dummy's channel forms only as the switch's channel goes. The
+DNL at code 7 fell to +0.28 LSB at tt with the same capacitors.

@@ -8,7 +8,7 @@
 Rows and limits come from the configuration and the limits file it includes; figures at each
 corner come from the run's spec/values.csv (the worst over the other run settings, such as the
 offset bench's levels); each row's status comes from report.json.
-Run: python3 tools/results_table.py RUN_FOLDER "RUN NAME" > table.md
+Run: python3 tools/results_table.py CONFIG RUN_FOLDER "RUN NAME" > table.md
 """
 
 import csv
@@ -18,7 +18,6 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-CONFIG = Path("signoff/hutsar.toml")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
@@ -61,8 +60,8 @@ def limit(row):
 
 
 def main():
-    folder, run_name = Path(sys.argv[1]), sys.argv[2]
-    rows = spec_rows(CONFIG)
+    config, folder, run_name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    rows = spec_rows(config)
     figures = corner_figures(folder / "spec" / "values.csv", rows)
     status = statuses(folder / "report.json")
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | from | status |")

@@ -1,0 +1,109 @@
+Hutsar array trial level of one code transition, forced decisions
+* ------------------------------------------------------------------------------------------
+* levels.sp    Array trial level of one forced code transition
+* ------------------------------------------------------------------------------------------
+
+.include $ROOT/build/hutsar_preamp.spice
+.include $ROOT/build/hutsar_latch.spice
+.include $ROOT/spice/hutsar_comp.spice
+
+.param tclk = 62.5n
+.param lsb = {vref/64}
+.param transition = 1
+.param lowest = 1
+.param highest = 63
+
+* ---- Forced decisions ----------------------------------------------------------------------
+* Trial i keeps bit 5-i of the transition, so the trial whose unit is the transition's lowest
+* set bit forms the transition's level at X.
+.param b5 = {floor(transition/32)}
+.param b4 = {floor(transition/16) - 2*floor(transition/32)}
+.param b3 = {floor(transition/8) - 2*floor(transition/16)}
+.param b2 = {floor(transition/4) - 2*floor(transition/8)}
+.param b1 = {floor(transition/2) - 2*floor(transition/4)}
+.param b0 = {transition - 2*floor(transition/2)}
+
+* ---- Supplies and reference ----------------------------------------------------------------
+Vsupply  vdd_src  0        pwl(0 0 10n {vdd})
+Rsupply  vdd_src  vdd      0.5
+XCdec    vdd      0        cap_cmim w=50u l=50u m=1
+Vref     vref_src 0        pwl(0 0 10n {vref})
+Rref     vref_src vref     200
+
+* ---- Clock, reset and decisions -----------------------------------------------------------
+* Cycle c of the conversion starts (c + 1) clocks in, and bit 5-i is taken at the edge that
+* ends cycle 5+2i.
+Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+Rclk     clk_src  clk      50
+Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
+Rrst     rst_src  rst_n    1k
+Vcmp     cmp_src  0        pwl(0 0
++ {6.5*tclk}  0  {6.5*tclk + 0.2n}  {b5*vdd}  {8.5*tclk}  {b5*vdd}  {8.5*tclk + 0.2n}  {b4*vdd}
++ {10.5*tclk} {b4*vdd} {10.5*tclk + 0.2n} {b3*vdd} {12.5*tclk} {b3*vdd} {12.5*tclk + 0.2n} {b2*vdd}
++ {14.5*tclk} {b2*vdd} {14.5*tclk + 0.2n} {b1*vdd} {16.5*tclk} {b1*vdd} {16.5*tclk + 0.2n} {b0*vdd})
+Rcmp     cmp_src  cmp      1k
+
+* ---- Held input ----------------------------------------------------------------------------
+* The comparator's other input sits at the transition for the whole conversion, since X's
+* charge is set at the precharge with that input already applied.
+Vinp     inp_src  0        {transition*lsb}
+Rinp     inp_src  inp      5k
+XCinp    inp      0        cap_cmim w=51.6u l=51.6u m=1
+
+* ---- Array, comparator and sequencer -------------------------------------------------------
+Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14
++ ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 vdd 0
++ hutsar_array
+Xcomp    inp      x        strobe   en       q        vdd      0        hutsar_comp
+XCq      q        0        cparasitic C=5f
+
+Ain      [cmp rst_n clk] [dcmp drst dclk] seq_in
+Aseq [dcmp drst dclk] [den dd5 dd4 dd3 dd2 dd1 dd0 deoc dtrack dstrobe dctl29 dctl28 dctl27
++ dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19 dctl18 dctl17 dctl16 dctl15 dctl14
++ dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5 dctl4 dctl3 dctl2 dctl1 dctl0] seq
+Aout [den dstrobe dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21 dctl20 dctl19
++ dctl18 dctl17 dctl16 dctl15 dctl14 dctl13 dctl12 dctl11 dctl10 dctl9 dctl8 dctl7 dctl6 dctl5
++ dctl4 dctl3 dctl2 dctl1 dctl0] [en strobe ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22
++ ctl21 ctl20 ctl19 ctl18 ctl17 ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6
++ ctl5 ctl4 ctl3 ctl2 ctl1 ctl0] seq_out
+
+.model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
+.model seq     d_cosim    (simulation="$ROOT/build/hutsar_seq.so" delay=1n)
+
+.csparam tclk = {tclk}
+.csparam lowest = {lowest}
+.csparam highest = {highest}
+
+.control
+set num_threads=1
+save v(x)
+
+* ---- One forced conversion per transition --------------------------------------------------
+* Each run starts from zero with the supplies ramping up, because the operating point of the
+* latch fails its gmin and source stepping and costs more than the whole reset cycle.
+let transition = lowest
+while transition le highest
+  alterparam transition = $&transition
+  reset
+
+  * The trial that forms the level is the one of the lowest set bit.
+  let trial = 5
+  let rest = transition
+  while rest - 2*floor(rest/2) = 0
+    let trial = trial - 1
+    let rest = rest/2
+  end
+  let at = (6 + 2*trial)*tclk - 1n
+  let stop = at + 1n
+  tran 2n $&stop 0 2n uic
+  meas tran level find v(x) at=$&at
+  let level_mv = level*1000
+  echo "level{$&transition}_mv = $&level_mv"
+  destroy all
+  let transition = transition + 1
+end
+let done = highest - lowest + 1
+echo "levels_done = $&done"
+.endc
+.end
