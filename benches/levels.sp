@@ -1,6 +1,6 @@
-Hutsar array trial level of one code transition, forced decisions
+Hutsar array trial levels of the 63 code transitions, forced decisions
 * ------------------------------------------------------------------------------------------
-* levels.sp    Array trial level of one forced code transition
+* levels.sp    Array trial levels of forced code transitions
 * ------------------------------------------------------------------------------------------
 
 .include $ROOT/build/hutsar_preamp.spice
@@ -80,8 +80,8 @@ set num_threads=1
 save v(x)
 
 * ---- One forced conversion per transition --------------------------------------------------
-* Each run starts from zero with the supplies ramping up, because the operating point of the
-* latch fails its gmin and source stepping and costs more than the whole reset cycle.
+* Each run starts cold (uic) with the supplies ramping up inside the reset cycle, which costs
+* less than an operating point of the whole array and latch.
 let transition = lowest
 while transition le highest
   alterparam transition = $&transition
