@@ -14,6 +14,12 @@ RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The array's three levels runs are the longest single runs of the check, so they get a core
+# each and the converter's configuration shares out the rest.
+CORES          := $(shell nproc)
+ARRAY_JOBS     := 3
+CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+
 .PHONY: all netlists seq convert test levels check clean
 
 all: netlists seq
@@ -44,17 +50,26 @@ $(SEQ_LIB): $(RTL) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# ---- Python packages -------------------------------------------------------------------------
+
+# numpy for the measurement code and pytest for its tests, from PyPI where they are missing.
+PACKAGES := $(BUILD)/python_packages
+$(PACKAGES): | $(BUILD)
+	python3 -c 'import numpy, pytest' 2> /dev/null \
+	    || python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
 # ---- Use -------------------------------------------------------------------------------------
 
-convert: all
+convert: all $(PACKAGES)
 	signoff sim signoff/hutsar.toml convert --corner tt
 
-test:
+test: $(PACKAGES)
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # The levels bench at all four corners, outside CI. ss_hot is not a corner of the array's own
 # configuration, so its run goes through the converter's.
-levels: all
+levels: all $(PACKAGES)
 	mkdir -p $(BUILD)/levels
 	signoff sim signoff/hutsar_array.toml levels --corner tt,ss_cold,ff_hot -j 3 \
 	    --out $(BUILD)/levels/array > $(BUILD)/levels/array.log 2>&1 & \
@@ -63,12 +78,12 @@ levels: all
 	status=$$?; wait $$! || status=1; \
 	cat $(BUILD)/levels/array.log $(BUILD)/levels/ss_hot.log; exit $$status
 
-# Both configurations run at once: the array's three levels runs are the longest single runs
-# of the check and would otherwise wait for the converter's.
+# Both configurations run at once, so that the levels runs do not wait for the converter's.
 check: all test
 	@status=0; pids=; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config > $(BUILD)/check_$$name.log 2>&1 & pids="$$pids $$!"; \
+	    jobs=$(CONVERTER_JOBS); [ $$name = hutsar_array ] && jobs=$(ARRAY_JOBS); \
+	    signoff run $$config -j $$jobs > $(BUILD)/check_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -79,6 +79,9 @@ def main():
             met = bool(value) and all(
                 (v <= row["max"]) if "max" in row else (v >= row["min"]) for v in value.values())
             state = ("met" if met else "missed" if value else "not measured") + " (stretch, printed only)"
+        elif status.get(f"{name}/schematic") == "met" and status.get(name) != "met":
+            # Kind analog judges a row on the extracted layout; its schematic item stands in.
+            state = f"met on the schematic; row {status.get(name, 'not judged')} until drawn"
         else:
             state = status.get(name, "not judged")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
