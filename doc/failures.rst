@@ -205,3 +205,18 @@ half of that switch's channel charge, a fixed negative charge per kept unit. Eac
 of units 1 to 5 now has a shorted half-size dummy on the plate, turned on by a local inverter
 from the switch's own gate, so that the dummy's channel forms only as the switch's channel goes. The
 DNL at code 7 fell to +0.28 LSB at tt with the same capacitors.
+
+18. Operating point of the array bench failed after the step nodes were added
+=============================================================================
+
+With the step-node gates in the array, the array bench's operating point failed in gmin and
+source stepping as before and then in ngspice's transient fallback too ("timestep too small",
+every node NaN), so the bench printed no figure. Operating points of that bench were run with
+parts of the new array removed: it failed without the dummies and without the compensation
+capacitors, and converged with the step-node gates removed. The array alone, every control low,
+converged through the fallback. The cause inside the gates was not found. Every floating island
+of the open array has no DC path, and a 100 Gohm shunt on every node (``rshunt=1e11`` in both
+configurations) gives it one: the operating point then converges directly in about 4 s, where
+the failing fallback had taken over 2 minutes. The shunt draws at most 8 pA, under 2 % of the
+0.5 nA that a floating node may leak. A shunt of 1e12 ohm still failed. The levels bench starts
+each conversion cold (uic) and needs no operating point.

@@ -14,8 +14,8 @@ UNITS = 7
 TRIALS = 6
 CYCLES = 16
 
-# Step nodes: S<w> is high while unit w is in the stack, K<w> while it is kept.
-STEPS = [f"S{w}" for w in range(1, 7)] + [f"K{w}" for w in range(1, 6)]
+# Step node S<w> is high while unit w is in the stack.
+STEPS = [f"S{w}" for w in range(1, 7)]
 
 # ---- Sequencer pattern ----------------------------------------------------------------------
 
@@ -49,7 +49,7 @@ def controls(cycle, bits):
             if bits[unit - 1]:
                 closed += [(f"T{unit}", chain(unit - 1)), (f"B{unit}", chain(unit))]
                 gnd.discard(unit)
-                steps |= {f"S{unit}", f"K{unit}"}
+                steps.add(f"S{unit}")
             else:
                 closed.append((chain(unit - 1), chain(unit)))
         if cycle % 2 == 0 and trial <= 4:
