@@ -129,7 +129,7 @@ from the runs named in the README (schematic; no block is drawn yet).
      - lift boost removed; step nodes S1 to S6 with kit capacitors from X and from each kept
        unit's bottom plate, sized by a minimax fit over tt, ss_cold and ff_hot
      - levels bench, all 63 transitions; row array_dnl of the array's configuration
-     - Met on the schematic: no missing code, DNL within 0.28 and INL within 0.27 LSB at tt,
+     - Met on the schematic: no missing code, DNL within 0.28 and INL within 0.29 LSB at tt,
        ss_cold, ss_hot and ff_hot (README, Array linearity by corner). The row array_dnl is
        pending until the array is drawn, since kind analog judges it on the extracted array.
    * - 12
