@@ -14,13 +14,13 @@ RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The array's three levels runs are the longest single runs of the check, so they start at
-# once, one each, while the converter's configuration takes every core. For their first
-# quarter hour the two hold more processes than there are cores, and no core idles once the
-# levels runs end.
+# The array's three levels runs are the longest single runs of the check, so they get a core
+# each and the converter's configuration shares out the rest. More processes than cores made
+# every run slower than its share: with 11 on 8 cores a convert run took 18 minutes against
+# 11 (failure note 19).
 CORES          := $(shell nproc)
 ARRAY_JOBS     := 3
-CONVERTER_JOBS := $(CORES)
+CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 .PHONY: all netlists seq convert test levels check clean
 

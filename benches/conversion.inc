@@ -49,7 +49,10 @@ Cd0      d0       0        10f
 Ceoc     eoc      0        10f
 
 .csparam tclk = {tclk}
-.tran 0.1n {t0 + 5*tc + 2*tclk}
+* Steps of at most 0.5 ns: at the default of one print step (0.1 ns) the five conversions took
+* 70000 time points, and 0.5 ns moved every code-centre figure at every corner by under 0.01 mV
+* in half the time (failure note 19).
+.tran 0.1n {t0 + 5*tc + 2*tclk} 0 0.5n
 
 .control
 set num_threads=1

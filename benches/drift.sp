@@ -66,7 +66,9 @@ Rcmp     cmp_src  cmp      1k
 * ---- Array and sequencer -------------------------------------------------------------------
 .include array_sequencer.inc
 
-.tran 0.1n 4870n
+* Steps of at most 0.5 ns, as in the conversion benches: drift, tracking and pedestal figures
+* moved by under 0.01 mV at every corner, in a third of the time (failure note 19).
+.tran 0.1n 4870n 0 0.5n
 
 .control
 set num_threads=1

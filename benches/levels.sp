@@ -77,11 +77,6 @@ Aout [den dstrobe dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21
 
 .control
 set num_threads=1
-* With the sequencer's XSPICE devices in the circuit, ngspice tightens the truncation error
-* tolerance trtol from 7 to 1 for the whole circuit. The analogue part keeps the default 7
-* here: levels 59 to 63 at tt moved by at most 0.05 mV (0.004 LSB) and ran in 73 s against
-* 95 s.
-set xtrtol=7
 save v(x)
 
 * ---- One forced conversion per transition --------------------------------------------------

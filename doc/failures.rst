@@ -220,3 +220,26 @@ configurations) gives it one: the operating point then converges directly in abo
 the failing fallback had taken over 2 minutes. The shunt draws at most 8 pA, under 2 % of the
 0.5 nA that a floating node may leak. A shunt of 1e12 ohm still failed. The levels bench starts
 each conversion cold (uic) and needs no operating point.
+
+19. The check ran 30 minutes, and a faster truncation tolerance broke the levels bench
+=====================================================================================
+
+The fresh-clone run of `.ci/run` on the step-node array took 1801 s on 8 cores, at the
+30-minute aim. Three changes were tried. KLU in place of ngspice's default sparse solver gave
+the same levels to six digits in three quarters of the time on the levels bench, and is kept.
+ngspice tightens the truncation error tolerance trtol from 7 to 1 for the whole circuit when
+XSPICE devices are present; ``set xtrtol=7`` in the levels bench ran five levels in 73 s
+against 95 s, but in the next check the ss_cold run stopped at transition 18 with "timestep
+too small" on vdd, and did so again alone, with or without KLU. It was removed. Giving the
+converter's configuration every core beside the three levels runs (11 processes on 8 cores)
+made each run slower than its share of the cores: a convert run took 18 minutes against 11,
+and the check took 28 minutes. The job split went back to a core for each levels run and the
+rest for the converter.
+
+What did cut the time was the largest time step. The conversion and drift benches gave
+``.tran`` only a print step of 0.1 ns, which ngspice also takes as the largest step, so a
+convert run held 70000 time points of which 51000 were set by that limit. With a largest step
+of 0.5 ns (convert, fast and drift at all four corners, against the check before): every
+code the same, power within 0.003 uW, pedestals, trial levels, drift and tracking figures
+within 0.01 mV (0.04 mV on one fast trial level), in 6.4 against 10.7 minutes for convert
+and 2.1 against 7 for drift.

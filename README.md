@@ -129,7 +129,7 @@ ideal transitions at m LSB. The tt, ss_cold and ff_hot rows come from the run "m
 |---|---|---|---|---|---|---|---|
 | tt | -0.256 | +0.219 | -0.180 | +0.255 | 0.389 | -0.55 | 0 |
 | ss_cold | -0.255 | +0.234 | -0.252 | +0.205 | 0.494 | -0.60 | 0 |
-| ss_hot | -0.257 | +0.197 | -0.288 | +0.190 | 0.791 | -1.14 | 0 |
+| ss_hot | -0.257 | +0.196 | -0.288 | +0.190 | 0.792 | -1.14 | 0 |
 | ff_hot | -0.241 | +0.272 | -0.252 | +0.263 | 0.363 | -0.51 | 0 |
 
 At tt the 63 levels at a relative tolerance of 1e-3 lie within 0.017 mV of those at 1e-4, and
