@@ -22,7 +22,7 @@ CORES          := $(shell nproc)
 ARRAY_JOBS     := 3
 CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all netlists seq convert test levels check clean
+.PHONY: all netlists seq convert test levels crossings mismatch transitions check clean
 
 all: netlists seq
 
@@ -79,6 +79,38 @@ levels: all $(PACKAGES)
 	    --out $(BUILD)/levels/ss_hot > $(BUILD)/levels/ss_hot.log 2>&1; \
 	status=$$?; wait $$! || status=1; \
 	cat $(BUILD)/levels/array.log $(BUILD)/levels/ss_hot.log; exit $$status
+
+# ---- Runs outside CI -------------------------------------------------------------------------
+
+# Each block's shortest bench at the six crossings of benches/crossings.toml, then the levels
+# bench and one whole-converter run at the two crossings with the least margin in the first
+# stage (WORST_CROSSINGS, chosen from its recorded run in the README).
+CROSSINGS       := ss_cold_hv,ff_hot_lv,tt_cold,tt_hot,ss_cold_bcs,ff_hot_wcs
+WORST_CROSSINGS := ff_hot_lv,ss_cold_bcs
+crossings: all $(PACKAGES)
+	mkdir -p $(BUILD)/crossings
+	signoff sim benches/crossings.toml array drift decision offset --corner $(CROSSINGS) \
+	    -j $(CORES) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.log 2>&1; \
+	status=$$?; cat $(BUILD)/crossings/blocks.log; \
+	signoff sim benches/crossings.toml levels convert --corner $(WORST_CROSSINGS) -j 4 \
+	    --out $(BUILD)/crossings/worst > $(BUILD)/crossings/worst.log 2>&1 || status=1; \
+	cat $(BUILD)/crossings/worst.log; exit $$status
+
+# Fixed-seed mismatch at tt: the levels bench under seeds 1 to 4 and the whole converter at
+# the five acceptance inputs under seeds 1 and 2, each with its nominal run beside it.
+mismatch: all $(PACKAGES)
+	mkdir -p $(BUILD)/mismatch
+	signoff sim signoff/hutsar_array.toml levels --corner tt --samples 4 -j 5 \
+	    --out $(BUILD)/mismatch/levels > $(BUILD)/mismatch/levels.log 2>&1 & \
+	signoff sim signoff/hutsar.toml convert --corner tt --samples 2 -j 3 \
+	    --out $(BUILD)/mismatch/convert > $(BUILD)/mismatch/convert.log 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	cat $(BUILD)/mismatch/levels.log $(BUILD)/mismatch/convert.log; exit $$status
+
+# The whole converter at tt on the centres of the codes beside the array's three worst
+# transitions (benches/transitions.sp).
+transitions: all $(PACKAGES)
+	signoff sim signoff/hutsar.toml transitions --corner tt --out $(BUILD)/transitions
 
 # Both configurations run at once, so that the levels runs do not wait for the converter's.
 check: all test

@@ -1,6 +1,11 @@
 * ------------------------------------------------------------------------------------------
-* conversion.inc    Five code-centre conversions of the whole converter
+* conversion.inc    Conversions of the whole converter, one input each
 * ------------------------------------------------------------------------------------------
+
+* The deck that includes this sets tclk and nconv, the number of conversions, and drives
+* vin_src (V) with source Vin: conversion k tracks from t0 + (k-1)*tc to th + (k-1)*tc. The
+* input of each conversion is read from vin_src while it is tracked, and its code is compared
+* by the post script with the code whose range holds that input.
 
 .include $ROOT/spice/hutsar_comp.spice
 .include $ROOT/spice/hutsar_adc.spice
@@ -23,19 +28,11 @@ Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
 Rrst     rst_src  rst_n    1k
 
 * ---- Input ---------------------------------------------------------------------------------
-* Each input steps from the far rail when tracking starts, and steps to the far rail again
-* once it is held, as a channel multiplexer would. The source resistance is the largest
+* The deck's Vin steps to each input when tracking starts. The source resistance is the largest
 * allowed (5 kohm).
 .param t0 = {tclk}
 .param tc = {16*tclk}
 .param th = {t0 + 4*tclk + 10n}
-Vin      vin_src  0        pwl(
-+ 0             0.8
-+ {t0}          0.8      {t0 + 1n}          0.03125  {th}          0.03125  {th + 1n}          0.8
-+ {t0 + tc}     0.8      {t0 + tc + 1n}     0.20625  {th + tc}     0.20625  {th + tc + 1n}     0.8
-+ {t0 + 2*tc}   0.8      {t0 + 2*tc + 1n}   0.40625  {th + 2*tc}   0.40625  {th + 2*tc + 1n}   0
-+ {t0 + 3*tc}   0        {t0 + 3*tc + 1n}   0.59375  {th + 3*tc}   0.59375  {th + 3*tc + 1n}   0
-+ {t0 + 4*tc}   0        {t0 + 4*tc + 1n}   0.76875  {th + 4*tc}   0.76875  {th + 4*tc + 1n}   0 )
 Rin      vin_src  vin      5k
 
 * ---- Converter -----------------------------------------------------------------------------
@@ -49,27 +46,28 @@ Cd0      d0       0        10f
 Ceoc     eoc      0        10f
 
 .csparam tclk = {tclk}
+.csparam nconv = {nconv}
 * Steps of at most 0.5 ns: at the default of one print step (0.1 ns) the five conversions took
 * 70000 time points, and 0.5 ns moved every code-centre figure at every corner by under 0.01 mV
 * in half the time (failure note 19).
-.tran 0.1n {t0 + 5*tc + 2*tclk} 0 0.5n
+.tran 0.1n {t0 + nconv*tc + 2*tclk} 0 0.5n
 
 .control
 set num_threads=1
-save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(xadc.vh) v(vdd) v(vdd_src) v(vref_src) i(vsupply) i(vref)
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.x) v(xadc.vh) v(vin_src) v(vdd) v(vdd_src) v(vref_src) i(vsupply) i(vref)
 + v(xadc.xarray.t1) v(xadc.xarray.t2) v(xadc.xarray.t3) v(xadc.xarray.t4) v(xadc.xarray.t5)
 + v(xadc.xarray.t6) v(xadc.xarray.b1) v(xadc.xarray.b2) v(xadc.xarray.b3) v(xadc.xarray.b4)
 + v(xadc.xarray.b5) v(xadc.xarray.b6)
 run
 
 * ---- Codes ---------------------------------------------------------------------------------
-* A conversion's code is read in the cycle after its end of conversion edge. The post script
-* compares the codes with the acceptance codes 2, 16, 32, 47 and 61.
+* A conversion's code is read in the cycle after its end of conversion edge, its input half
+* a clock before tracking ends, and the held input 1.5 clocks after. conversions is printed
+* last, so that a cut transcript shows.
 let tc = 16*tclk
-compose inputs values 0.03125 0.20625 0.40625 0.59375 0.76875
-let pedestals = vector(5)
+let pedestals = vector(nconv)
 let n = 0
-repeat 5
+repeat $&nconv
   let t = tclk + (n + 1)*tc + 0.5*tclk
   meas tran level5 find v(d5) at=$&t
   meas tran level4 find v(d4) at=$&t
@@ -83,8 +81,12 @@ repeat 5
   let index = n + 1
   echo "code$&index = $&code"
   let held_at = (16*n + 6.5)*tclk
+  let input_at = (16*n + 4.5)*tclk
   meas tran held find v(xadc.vh) at=$&held_at
-  let held_error = (held - inputs[n])*1000
+  meas tran input find v(vin_src) at=$&input_at
+  let input_mv = input*1000
+  echo "input{$&index}_mv = $&input_mv"
+  let held_error = (held - input)*1000
   echo "held{$&index}_error_mv = $&held_error"
   let pedestals[n] = held_error
   let n = n + 1
@@ -95,6 +97,7 @@ let pedestal_span = vecmax(pedestals) - vecmin(pedestals)
 let pedestal_worst = vecmax(abs(pedestals))
 echo "held_pedestal_mv = $&pedestal_worst"
 echo "held_pedestal_span_mv = $&pedestal_span"
+echo "conversions = $&nconv"
 
 * ---- Power over the third conversion -------------------------------------------------------
 let start = tclk + 2*tc
@@ -106,17 +109,17 @@ meas tran reference_mean avg v(vref_src) from=$&start to=$&stop
 let power = -(supply_charge*supply_mean + reference_charge*reference_mean)/tc*1e6
 echo "power_uw = $&power"
 
-* ---- Trial levels and units of the code-61 conversion --------------------------------------
+* ---- Trial levels and units of the last conversion ----------------------------------------
 * X is read at the end of each hold cycle 5+2k, and trial unit k+1 at the end of the
 * cycle before it joins the stack (3+2k) and of the cycle that forms the stack (4+2k).
-let begin = tclk + 4*tc
+let begin = tclk + (nconv - 1)*tc
 let k = 0
 repeat 6
   let index = k + 1
   let t = begin + (6 + 2*k)*tclk - 2n
   meas tran trial find v(xadc.x) at=$&t
   let trial_mv = trial*1000
-  echo "level61_{$&index}_mv = $&trial_mv"
+  echo "last_trial{$&index}_mv = $&trial_mv"
   let before = begin + (4 + 2*k)*tclk - 2n
   let after = begin + (5 + 2*k)*tclk - 2n
   meas tran top_before find v(xadc.xarray.t$&index) at=$&before

@@ -4,5 +4,6 @@ Hutsar conversion of the five code-centre inputs at 1 MS/s
 * ------------------------------------------------------------------------------------------
 
 .param tclk = 62.5n
+.include acceptance_inputs.inc
 .include conversion.inc
 .end

@@ -4,5 +4,6 @@ Hutsar conversion of the five code-centre inputs at 2 MS/s
 * ------------------------------------------------------------------------------------------
 
 .param tclk = 31.25n
+.include acceptance_inputs.inc
 .include conversion.inc
 .end

@@ -36,7 +36,7 @@ layout.
      - blocking
      - the lift boost of the first release, replaced by the step-node compensation
        (finding 11); C1 made smaller by X's load and trimmed in the fit
-     - array bench ``ones_error_mv`` (own row all_ones_levels), convert ``level61_*_mv``
+     - array bench ``ones_error_mv`` (own row all_ones_levels), convert ``last_trial*_mv`` (the code-61 input)
      - Met: the all-ones levels are within 2.94 mV at tt against 3.125 mV. The compensation
        leaves a gain error of about -0.5 %, so the codes 47 and 61 inputs read one code high
        at most corners, within the 1 LSB rows (README, Codes and power by corner).
@@ -153,8 +153,9 @@ from the runs named in the README (schematic; no block is drawn yet).
      - serious
      - one forced conversion per transition, other input held throughout
      - levels bench; a whole-converter code-transition run at tt outside CI
-     - The levels bench is built. The whole-converter code-transition run is not built yet
-       (listed in signoff/pending).
+     - Built. The whole-converter run (``make transitions``, tt) converted the centres of codes
+       7, 8, 9, 20 and 21, beside the three worst transitions, to those codes (README, Codes
+       beside the worst transitions).
    * - 16
      - serious
      - comparator offset budget kept at 3 mV; no change to the input pairs
@@ -164,8 +165,10 @@ from the runs named in the README (schematic; no block is drawn yet).
      - minor
      - every step-node edge taken from the drivers' make phase: S_w rises as top_w closes and
        falls as byp_w or reset closes, held high by the raw bypass control in between
-     - levels bench; the planted circuit fault (not built yet)
-     - Built. Cycle 1 is the exception noted under finding 21.
+     - levels bench
+     - Built. Cycle 1 is the exception noted under finding 21. The planted circuit fault of
+       the compensation (tests/faults/compensation_wrong_step.patch) labels a capacitor to the
+       wrong step node; an edge taken from the break phase is not planted.
 
 4. Review of the step-node compensation
 =======================================

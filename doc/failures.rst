@@ -243,3 +243,14 @@ of 0.5 ns (convert, fast and drift at all four corners, against the check before
 code the same, power within 0.003 uW, pedestals, trial levels, drift and tracking figures
 within 0.01 mV (0.04 mV on one fast trial level), in 6.4 against 10.7 minutes for convert
 and 2.1 against 7 for drift.
+
+20. Offset sigma 4.21 mV at ff devices, 125 C and 1.08 V
+=========================================================
+
+The crossing runs put the comparator's offset sigma at 4.21 mV (16 seeds) with ff devices at
+125 C and the lowest supply, input at 787.5 mV, against 4 mV; at the four corners it is at most
+3.29 mV. Only the NMOS input pair works at that level, as in note 14. Twice the area of the
+latch's cross-coupled devices (2 um2) gave 4.18 mV there, and with the latch's input pair also
+doubled (16 um2) 3.73 mV, so the latch's input pair sets most of what the preamplifier's gain
+does not divide away. That change is not carried through the corners and the whole converter
+yet; the case is listed in signoff/pending as crossing_offset.

@@ -22,6 +22,10 @@ VREF = 0.8
 LSB  = VREF / 64
 TOL  = 1e-9
 
+# The acceptance inputs at the centres of codes 2, 16, 32, 47 and 61 (V), and those codes.
+ACCEPTANCE_INPUTS = [0.03125, 0.20625, 0.40625, 0.59375, 0.76875]
+ACCEPTANCE        = [2, 16, 32, 47, 61]
+
 # The pattern of tests/cases/make_levels.py: a 2.5 mV offset, a 12.6 mV step, transition 21
 # moved up by 0.3 steps and transition 22 by 0.1 steps.
 KNOWN = {
@@ -311,16 +315,36 @@ def test_bad_ramp_refused(name):
 
 # ---- Code errors -------------------------------------------------------------------------
 
+def test_expected_codes_of_the_acceptance_inputs():
+    assert [measure.expected_code(v) for v in ACCEPTANCE_INPUTS] == ACCEPTANCE
+    # With twice the reference every input falls in half the code.
+    assert [measure.expected_code(v, 2 * VREF) for v in ACCEPTANCE_INPUTS] == [1, 8, 16, 23, 30]
+
+
+@pytest.mark.parametrize("input_v, code", [
+    (0.3 * LSB, 0), (0.94 * LSB, 0), (1.06 * LSB, 1), (10.5 * LSB, 10), (63.5 * LSB, 63),
+])
+def test_expected_code_edges(input_v, code):
+    assert measure.expected_code(input_v) == code
+
+
+@pytest.mark.parametrize("input_v", [-0.5 * LSB, 64.2 * LSB, 0.0, 10 * LSB, 10.04 * LSB,
+                                     9.96 * LSB])
+def test_expected_code_refuses(input_v):
+    with pytest.raises(measure.MeasureError):
+        measure.expected_code(input_v)
+
+
 def test_code_error():
-    expected = list(measure.ACCEPTANCE)
-    assert expected == [2, 16, 32, 47, 61]
+    expected = ACCEPTANCE
     assert measure.code_error(expected, expected) == 0
     assert measure.code_error(expected, [2, 16, 33, 47, 59]) == 2
     assert measure.code_error(expected, [3, 16, 32, 47, 61]) == 1
+    assert measure.code_error([3, 16, 32, 47, 61], expected) == 1
 
 
 def test_code_error_bits_reversed():
-    expected = list(measure.ACCEPTANCE)
+    expected = ACCEPTANCE
     reversed_codes = [reverse_bits(code) for code in expected]
     assert reversed_codes == [16, 2, 1, 61, 47]
     assert measure.code_error(expected, reversed_codes) == 31
@@ -330,7 +354,7 @@ def test_code_error_bits_reversed():
                                   [2, 16, 32.0, 47, 61]])
 def test_code_error_refuses(read):
     with pytest.raises(measure.MeasureError):
-        measure.code_error(list(measure.ACCEPTANCE), read)
+        measure.code_error(ACCEPTANCE, read)
 
 
 # ---- Levels transcripts ------------------------------------------------------------------
@@ -427,7 +451,17 @@ def test_bad_command_line(arguments):
 
 # ---- Codes transcripts -------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, error", [("codes_exact.log", 0), ("codes_one_off.log", 1)])
+def test_code_cases_match_their_script(tmp_path):
+    script = CASES / "make_codes.py"
+    subprocess.run([sys.executable, str(script), str(tmp_path)], check=True, timeout=60)
+    written = sorted(tmp_path.iterdir())
+    assert len(written) == 4
+    for path in written:
+        assert (CASES / path.name).read_text() == path.read_text(), path.name
+
+
+@pytest.mark.parametrize("case, error", [("codes_tt.log", 1), ("codes_exact.log", 0),
+                                         ("codes_one_off.log", 1)])
 def test_codes_good_transcript(case, error):
     result = run("codes", CASES / case)
     assert result.returncode == 0, result.stderr
@@ -435,7 +469,7 @@ def test_codes_good_transcript(case, error):
 
 
 @pytest.mark.parametrize("case, word", [("codes_nonint.log", "32.5"),
-                                        ("codes_cut.log", "code5")])
+                                        ("codes_cut.log", "conversions")])
 def test_codes_bad_transcript(case, word):
     assert_fails(run("codes", CASES / case), word)
 
@@ -446,19 +480,40 @@ def test_codes_bad_transcript(case, word):
     ("code3 = 32\n", "code3 = nan\n", "code3"),
     ("code3 = 32\n", "code3 = \n", "code3"),
     ("code4 = 47\n", "", "code4"),
-    ("code_error_lsb = 0\n", "code_error_lsb = 0\ncode2 = 17\n", "twice"),
+    ("input2_mv = 206.25\n", "", "input2_mv"),
+    ("input2_mv = 206.25\n", "input2_mv = 200\n", "transition"),
+    ("input2_mv = 206.25\n", "input2_mv = 812.5\n", "outside"),
+    ("conversions = 5\n", "conversions = 4.5\n", "conversions"),
+    ("conversions = 5\n", "conversions = 0\n", "conversions"),
+    ("conversions = 5\n", "conversions = 6\n", "input6_mv"),
+    ("conversions = 5\n", "conversions = 5\ncode2 = 17\n", "twice"),
 ])
 def test_codes_garbled_line(tmp_path, old, new, word):
     assert_fails(run("codes", write_variant(tmp_path, "codes_exact.log", old, new)), word)
 
 
+def test_codes_count_before_last_conversion(tmp_path):
+    path = write_variant(tmp_path, "codes_exact.log", "conversions = 5\n", "")
+    text = path.read_text().replace("code1 = 2\n", "conversions = 5\ncode1 = 2\n")
+    path.write_text(text)
+    assert_fails(run("codes", path), "after its count")
+
+
 def test_codes_bits_reversed(tmp_path):
     text = (CASES / "codes_exact.log").read_text()
-    for n, code in enumerate(measure.ACCEPTANCE, 1):
+    for n, code in enumerate(ACCEPTANCE, 1):
         text = text.replace(f"code{n} = {code}\n", f"code{n} = {reverse_bits(code)}\n")
     (tmp_path / "run.log").write_text(text)
     result = run("codes", tmp_path / "run.log")
     assert result.stdout == "code_error_lsb = 31\n"
+
+
+def test_codes_of_other_inputs(tmp_path):
+    """A transcript of other inputs is judged against their own codes."""
+    text = (CASES / "codes_exact.log").read_text()
+    text = text.replace("input3_mv = 406.25\n", "input3_mv = 418.75\n")
+    (tmp_path / "run.log").write_text(text)
+    assert run("codes", tmp_path / "run.log").stdout == "code_error_lsb = 1\n"
 
 
 # ---- Ramp files --------------------------------------------------------------------------

@@ -19,7 +19,8 @@ CODES        = 2 ** BITS
 TOP_CODE     = CODES - 1
 TRANSITIONS  = CODES - 1
 RAMP_DENSITY = 16
-ACCEPTANCE   = (2, 16, 32, 47, 61)
+# An input closer than this to a transition (in LSB) has no single expected code.
+CENTRE_SLACK = 0.05
 
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NAME_HEAD   = re.compile(r"\s*([A-Za-z_][\w{}]*)(.*)")
@@ -140,6 +141,16 @@ def ramp_linearity(inputs, codes, vref=VREF):
 
 # ---- Code errors -------------------------------------------------------------------------
 
+def expected_code(input_v, vref=VREF):
+    """The code whose range holds the input: code m covers m to m + 1 LSB."""
+    position = input_v / (vref / CODES)
+    if not 0 <= position < CODES:
+        raise MeasureError(f"input {input_v * 1000:g} mV is outside 0 to {vref * 1000:g} mV")
+    if abs(position - round(position)) < CENTRE_SLACK:
+        raise MeasureError(f"input {input_v * 1000:g} mV lies on a code transition")
+    return int(math.floor(position))
+
+
 def code_error(expected, read):
     if len(expected) != len(read) or not expected:
         raise MeasureError(f"{len(read)} codes read against {len(expected)} expected")
@@ -199,10 +210,21 @@ def integer_code(value, where):
     return int(value)
 
 
-def read_codes(text):
-    names = [f"code{n}" for n in range(1, len(ACCEPTANCE) + 1)]
-    found = read_figures(text, names)
-    return [integer_code(found[name][0], name) for name in names]
+def read_conversions(text):
+    """Inputs (V) and codes of a conversion transcript, which ends with its count."""
+    count, count_line = read_figures(text, ["conversions"])["conversions"]
+    if not count.is_integer() or count < 1:
+        raise MeasureError(f"conversions = {count:g} is not a positive whole number")
+    indices = range(1, int(count) + 1)
+    input_names = [f"input{n}_mv" for n in indices]
+    code_names = [f"code{n}" for n in indices]
+    found = read_figures(text, input_names + code_names)
+    last = max(found[name][1] for name in input_names + code_names)
+    if last > count_line:
+        raise MeasureError(f"line {last}: a conversion printed after its count")
+    inputs = [found[name][0] / 1000 for name in input_names]
+    codes = [integer_code(found[name][0], name) for name in code_names]
+    return inputs, codes
 
 
 def read_ramp(text):
@@ -278,8 +300,9 @@ def run_levels(arguments):
 
 
 def run_codes(arguments):
-    codes = read_codes(transcript(arguments.run_log))
-    return [("code_error_lsb", code_error(list(ACCEPTANCE), codes))]
+    inputs, codes = read_conversions(transcript(arguments.run_log))
+    expected = [expected_code(value, arguments.vref) for value in inputs]
+    return [("code_error_lsb", code_error(expected, codes))]
 
 
 def run_ramp(arguments):
@@ -303,7 +326,7 @@ def build_parser():
     levels.set_defaults(run=run_levels)
 
     codes = commands.add_parser("codes", parents=[vref_option],
-                                help="code error of code1 .. code5")
+                                help="largest code error of the conversions input1_mv, code1 ..")
     codes.add_argument("run_log", nargs="?", metavar="RUN_LOG")
     codes.set_defaults(run=run_codes)
 

@@ -41,9 +41,15 @@ Both install numpy and pytest from PyPI where they are missing. `.ci/run` instal
 that the build needs and calls `make check`. The project needs the sign-off tool `signoff` on PATH, with ngspice 45,
 xschem, Verilator and the IHP SG13G2 kit. The last line of `signoff run` is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending,
-with its reason. Two targets run outside CI: `make levels` runs the levels bench at all four
-corners (ss_hot through the converter's configuration, which has that corner), and `make test`
-runs the tests alone.
+with its reason. These targets run outside CI, and their results are recorded in section 4:
+
+| command | what it runs |
+|---|---|
+| `make levels` | the levels bench at all four corners (ss_hot through the converter's configuration, which has that corner) |
+| `make crossings` | each block's shortest bench at the six crossings of the ranges in benches/crossings.toml, then the levels bench and a whole-converter run at the two worst of them |
+| `make mismatch` | the levels bench at tt under seeds 1 to 4, and the whole converter at the five acceptance inputs under seeds 1 and 2 |
+| `make transitions` | the whole converter at tt on the codes beside the array's three worst transitions |
+| `make test` | the tests alone |
 
 ## 3. Ports
 
@@ -69,7 +75,10 @@ resistance.
 Every figure in this section comes from the schematic: no block is drawn yet, so none comes from
 an extracted array, and the model is not built. The run "CI 0699ceb" is `.ci/run` in a fresh
 clone of commit 0699ceb with the shared lock beside it, on 2026-12-25: both configurations at
-once, SIGNOFF OPEN for each. The commits after it change this README alone.
+once, SIGNOFF OPEN for each. The commits after it add the runs of sections 4.6 to 4.9 and a
+planted fault, and change no bench of the rows below except how the conversion benches take
+their inputs; after that change the convert bench at tt gave the same codes, power and
+pedestals to every printed digit (run "convert tt inputs", `signoff sim`, 2026-12-25).
 
 ### 4.1 Converter rows
 
@@ -175,6 +184,104 @@ each trial unit just before and after it joins the stack.
 | 5 | 772.43 | 775 | 23.44 | 26.22 |
 | 6 | 784.28 | 787.5 | 11.33 | 13.69 |
 
+### 4.6 Crossings of the ranges
+
+The four corners leave out crossings that the specification's ranges allow. benches/crossings.toml
+adds six of them to the converter's configuration, and `make crossings` ran each block's
+shortest bench once at each (run "crossings blocks", `signoff sim` on the benches of this release,
+2026-12-25): the array bench for the array, the drift bench for the track-and-hold, the offset
+bench (16 fixed seeds at each of its three levels) for the preamplifier and the decision bench
+for the latch. Figures from the schematic; the limits are the rows', which hold at the four
+corners.
+
+| crossing | devices, temperature, supply, passives | offset sigma (mV), worst level | decision time (ns) | hold drift (mV) | level drift (mV) | track error (mV) | all-ones error (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, -40 C, 1.32 V, wcs | 3.10 at 12.5 mV | 1.05 | 0.009 | 0.088 | 0.070 | 2.14 |
+| ff_hot_lv | ff, 125 C, 1.08 V, bcs | **4.21** at 787.5 mV | 1.33 | 3.82 | 0.119 | 0.085 | 3.57 |
+| tt_cold | tt, -40 C, 1.2 V, typical | 3.12 at 12.5 mV | 1.00 | 0.018 | 0.147 | 0.034 | 3.29 |
+| tt_hot | tt, 125 C, 1.2 V, typical | 3.22 at 787.5 mV | 1.27 | 1.61 | 1.56 | 0.054 | 1.50 |
+| ss_cold_bcs | ss, -40 C, 1.08 V, bcs | 3.15 at 12.5 mV | 1.37 | 0.011 | 0.237 | 0.138 | 6.17 |
+| ff_hot_wcs | ff, 125 C, 1.32 V, wcs | 3.21 at 787.5 mV | 1.30 | 3.42 | 1.67 | 0.126 | 1.10 |
+| limit | | 4 | 10 | 6 | 6 | 1 | 3.125 at tt |
+
+Every block works at every crossing. One row is missed: the comparator's offset sigma at ff
+devices, 125 C and 1.08 V with the input at 787.5 mV is 4.21 mV against 4 mV. It is listed in
+signoff/pending (crossing_offset) and not mended in this release: on a copy of the project, a
+latch input pair of 16 um2 (twice the present) with cross-coupled devices of 2 um2 gave 3.73 mV
+there (16 seeds), and has not been carried through the corners (failure note 20). The all-ones error
+is the all_ones_levels row's figure, whose limit holds at tt alone; away from tt the all-ones
+stack carries the array's gain error, which the levels bench below weighs as DNL and INL.
+
+The two crossings with the least margin, ff_hot_lv (offset, hold drift) and ss_cold_bcs (the
+largest all-ones error, decision time and track error), then got the levels bench and one
+whole-converter run (run "crossings worst"):
+
+| crossing | DNL min (LSB) | DNL max (LSB) | INL min (LSB) | INL max (LSB) | absolute INL (LSB) | gain error (%) | missing codes | codes of the five inputs | power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv | -0.239 | +0.389 | -0.268 | +0.273 | 0.409 | -0.67 | 0 | 2 16 32 48 62 | 33.6 |
+| ss_cold_bcs | -0.268 | +0.384 | -0.167 | +0.299 | 0.590 | -0.91 | 0 | 2 16 32 47 62 | 25.2 |
+
+The levels bench ran through the converter's configuration (relative tolerance 1e-4). No code is
+missing, the DNL is within the 0.5 LSB of array_dnl, and every code within the 1 LSB of the
+code-centre rows. The DNL of +0.39 LSB at both crossings is over the plan's budget of 0.3 LSB for
+the array, which the four corners meet: the compensation was fitted at tt, ss_cold with wcs
+passives and ff_hot with bcs passives, and these crossings put the other passives, or the other
+supply, against the same transistors.
+
+### 4.7 Mismatch
+
+`make mismatch` ran the levels bench at tt under seeds 1 to 4, and the whole converter at the
+five acceptance inputs under seeds 1 and 2, each beside its nominal run (run "mismatch",
+2026-12-25, schematic). The seeds are signoff's fixed sample numbers.
+
+Levels bench at tt (hutsar_array configuration, relative tolerance 1e-3):
+
+| sample | DNL min (LSB) | DNL max (LSB) | INL min (LSB) | INL max (LSB) | absolute INL (LSB) | gain error (%) | missing codes |
+|---|---|---|---|---|---|---|---|
+| nominal | -0.256 | +0.219 | -0.180 | +0.255 | 0.389 | -0.55 | 0 |
+| seed 1 | -0.255 | +0.214 | -0.186 | +0.254 | 0.375 | -0.53 | 0 |
+| seed 2 | -0.258 | +0.219 | -0.180 | +0.259 | 0.390 | -0.55 | 0 |
+| seed 3 | -0.255 | +0.216 | -0.175 | +0.254 | 0.381 | -0.54 | 0 |
+| seed 4 | -0.253 | +0.214 | -0.181 | +0.254 | 0.373 | -0.52 | 0 |
+
+The worst are DNL 0.258 and INL 0.259 LSB, both under seed 2. No level moved by more than
+0.21 mV (0.017 LSB) from its nominal value under any seed. The kit's MIM capacitors vary by 1 %
+over the square root of their area in um2 (its mismatch library), under 0.02 % for a unit.
+
+Whole converter at the five acceptance inputs, tt:
+
+| sample | codes | code error (LSB) | power (uW) | held input pedestal (mV) |
+|---|---|---|---|---|
+| nominal | 2 16 32 48 62 | 1 | 34.5 | 3.53 |
+| seed 1 | 2 16 33 48 62 | 1 | 36.2 | 3.50 |
+| seed 2 | 2 16 32 47 61 | 0 | 34.8 | 3.52 |
+
+The worst code error is 1 LSB (nominal and seed 1), within the 1 LSB of the code-centre rows.
+
+### 4.8 Codes beside the worst transitions
+
+The levels bench at tt puts the array's three largest INL errors at transitions 21 (+0.255 LSB),
+8 (+0.251) and 9 (+0.250). `make transitions` converted the centres of the codes on both sides
+of them, 7, 8, 9, 20 and 21, through the whole converter at tt with 5 kohm of source resistance
+(benches/transitions.sp, run "transitions", 2026-12-25, schematic): they read 7, 8, 9, 20 and 21,
+no code error.
+
+### 4.9 Planted faults
+
+Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test
+bug; `signoff run` applies it to a copy of the project and checks that a passing item fails.
+
+| fault | slip | caught by |
+|---|---|---|
+| compensation_wrong_step | X's largest compensation capacitor labelled to step node S2 in place of S1 | row all_ones_levels (array bench, tt): 16.96 mV against 3.125 mV, with trial levels 2 to 6 about 18 mV high |
+
+The figure comes from the fault's own run in `signoff run signoff/hutsar.toml --only faults`
+(2026-12-25, schematic); that command's clean run of the whole table was stopped before it
+ended, since every full `signoff run` judges the fault again.
+
+The other three faults of the specification (one more in a circuit, one in the layout, one in the
+logic) are not built yet and stand in signoff/pending.
+
 ## 5. Array linearity
 
 ### 5.1 Compensation
@@ -271,9 +378,9 @@ The project's folders hold the following.
 | cells/ | leaf schematics (xschem), typed out by the generators beside them (gen_th.py, gen_array.py, comparator_cells.py, with kit_sheet.py) |
 | spice/ | comparator and converter levels, hand-written |
 | rtl/ | sequencer and its cosim wrapper |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks; crossings.toml, the configuration of the crossing runs |
 | model/ | charge model of the array (array_charge.py) and the minimax sizing of its compensation (fit_compensation.py) |
 | tools/ | measurement code (measure.py: DNL, INL and code errors from transcripts), bench_times.py, results_table.py and levels_table.py (the tables above) |
-| tests/ | tests of the measurement code and of the charge model; their inputs in tests/cases/, with the script that wrote the levels transcripts |
+| tests/ | tests of the measurement code and of the charge model; their inputs in tests/cases/, with the scripts that wrote the levels transcripts and the variants of the convert transcript; the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the converter and of the array, the copies of the locked limits, and the pending list |
 | doc/ | design review table and design failure notes |
