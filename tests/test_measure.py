@@ -359,15 +359,16 @@ def test_code_error_refuses(read):
 
 # ---- Levels transcripts ------------------------------------------------------------------
 
-def test_cases_match_their_script(tmp_path):
-    script = CASES / "make_levels.py"
-    subprocess.run([sys.executable, str(script), str(tmp_path)], check=True, timeout=60)
+@pytest.mark.parametrize("script, count", [("make_levels.py", 6), ("make_codes.py", 4)])
+def test_cases_match_their_script(tmp_path, script, count):
+    subprocess.run([sys.executable, str(CASES / script), str(tmp_path)], check=True, timeout=60)
     written = sorted(tmp_path.iterdir())
-    assert len(written) == 6
+    assert len(written) == count
     for path in written:
         case = (CASES / path.name).read_text()
         assert case == path.read_text(), path.name
-        assert case.splitlines()[0] == "* written by tests/cases/make_levels.py"
+        first = case.splitlines()[0]
+        assert first.startswith("* written by ") and script in first, path.name
 
 
 def test_levels_good_transcript():
@@ -450,15 +451,6 @@ def test_bad_command_line(arguments):
 
 
 # ---- Codes transcripts -------------------------------------------------------------------
-
-def test_code_cases_match_their_script(tmp_path):
-    script = CASES / "make_codes.py"
-    subprocess.run([sys.executable, str(script), str(tmp_path)], check=True, timeout=60)
-    written = sorted(tmp_path.iterdir())
-    assert len(written) == 4
-    for path in written:
-        assert (CASES / path.name).read_text() == path.read_text(), path.name
-
 
 @pytest.mark.parametrize("case, error", [("codes_tt.log", 1), ("codes_exact.log", 0),
                                          ("codes_one_off.log", 1)])

@@ -25,7 +25,7 @@ def replaced(text, old, new):
 
 
 def variants(measured):
-    first = f"* written by {Path(__file__).name} from codes_tt.log\n"
+    first = f"* written by tests/cases/{Path(__file__).name} from codes_tt.log\n"
     exact = replaced(replaced(measured, "code4 = 48\n", "code4 = 47\n"), "code5 = 62\n", "code5 = 61\n")
     one_off = replaced(replaced(exact, "code2 = 16\n", "code2 = 17\n"), "code5 = 61\n", "code5 = 6.1e1\n")
     nonint = replaced(exact, "code3 = 32\n", "code3 = 32.5\n")

@@ -78,7 +78,10 @@ clone of commit 0699ceb with the shared lock beside it, on 2026-12-25: both conf
 once, SIGNOFF OPEN for each. The commits after it add the runs of sections 4.6 to 4.9 and a
 planted fault, and change no bench of the rows below except how the conversion benches take
 their inputs; after that change the convert bench at tt gave the same codes, power and
-pedestals to every printed digit (run "convert tt inputs", `signoff sim`, 2026-12-25).
+pedestals to every printed digit (run "convert tt inputs", `signoff sim`, 2026-12-25). The
+fresh-clone run of `.ci/run` on commit bf8e02c (run "CI bf8e02c", shared lock beside it, 1221 s
+on 8 cores) printed the same figure for every row of both configurations, and its faults check
+passed.
 
 ### 4.1 Converter rows
 
@@ -277,7 +280,8 @@ bug; `signoff run` applies it to a copy of the project and checks that a passing
 
 The figure comes from the fault's own run in `signoff run signoff/hutsar.toml --only faults`
 (2026-12-25, schematic); that command's clean run of the whole table was stopped before it
-ended, since every full `signoff run` judges the fault again.
+ended. In the run "CI bf8e02c" the faults check passed: the patched copy failed
+all_ones_levels, in 140 s.
 
 The other three faults of the specification (one more in a circuit, one in the layout, one in the
 logic) are not built yet and stand in signoff/pending.
@@ -357,6 +361,7 @@ it:
 | hutsar_array | levels | 3 | 62.7 | 20.89 |
 | all | | 209 | 153.2 | |
 
+The run "CI bf8e02c", which adds the planted fault's run of the array bench, took 1221 s.
 The check first took 30 minutes. A largest time step of 0.5 ns in the conversion and drift
 benches and the KLU solver brought it here; a looser truncation tolerance and more processes
 than cores were tried and dropped (failure note 19).
