@@ -4,11 +4,13 @@
 
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VLNGGEN   := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 BUILD     := build
 
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/%.spice)
+LAYOUT    := $(BUILD)/layout/hutsar_array.gds
 SEQ_LIB   := $(BUILD)/hutsar_seq.so
 RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
 # The locked limits file is included by a configuration and is not run on its own.
@@ -22,11 +24,13 @@ CORES          := $(shell nproc)
 ARRAY_JOBS     := 3
 CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all netlists seq convert test levels crossings mismatch transitions check clean
+.PHONY: all netlists layout layout-png seq convert test levels crossings mismatch transitions check clean
 
-all: netlists seq
+all: netlists layout seq
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUT)
 
 seq: $(SEQ_LIB)
 
@@ -38,6 +42,21 @@ $(BUILD)/%.spice: cells/%.sch | $(BUILD)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(BUILD)) -N $*.spice $<
 	grep -q '^\.subckt $*' $@
+
+# ---- Array layout ----------------------------------------------------------------------------
+
+# Magic writes a .mag for every cell into its working folder. The script takes the compensation
+# sizes from the schematic's netlist.
+$(LAYOUT): layout/hutsar_array.tcl $(BUILD)/hutsar_array.spice
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && SCHEMATIC=$(abspath $(BUILD)/hutsar_array.spice) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
+	! grep -i 'error' $(dir $@)magic.log
+	test -s $@
+
+# The documents' picture of the layout is committed; this remakes it.
+layout-png: $(LAYOUT)
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(LAYOUT) doc/hutsar_array_layout.png 1200
 
 # ---- Sequencer for d_cosim -------------------------------------------------------------------
 

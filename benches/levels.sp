@@ -24,7 +24,9 @@ Hutsar array trial levels of the 63 code transitions, forced decisions
 .param b0 = {transition - 2*floor(transition/2)}
 
 * ---- Supplies and reference ----------------------------------------------------------------
-Vsupply  vdd_src  0        pwl(0 0 10n {vdd})
+* The supply rises exponentially, with no corner at which a cold start can stall (failure
+* note 21).
+Vsupply  vdd_src  0        exp(0 {vdd} 0 4n 1 1)
 Rsupply  vdd_src  vdd      0.5
 XCdec    vdd      0        cap_cmim w=50u l=50u m=1
 Vref     vref_src 0        pwl(0 0 10n {vref})
@@ -96,7 +98,9 @@ while transition le highest
   end
   let at = (6 + 2*trial)*tclk - 1n
   let stop = at + 1n
-  tran 2n $&stop 0 2n uic
+  * The largest step is 1 ns: with 2 ns, single conversions of the extracted array at ss_cold
+  * stopped with "timestep too small" (failure note 21).
+  tran 2n $&stop 0 1n uic
   meas tran level find v(x) at=$&at
   let level_mv = level*1000
   echo "level{$&transition}_mv = $&level_mv"

@@ -12,44 +12,39 @@ Run: python3 cells/gen_array.py
 
 import textwrap
 
-from kit_sheet import Sheet, mim, mos, save, wire
+from kit_sheet import Sheet, mim, mos, save
 
 UNITS = 7
-WIRE_AF_PER_UM = 27.5
 
-# ---- Unit and wire estimates ---------------------------------------------------------------
+# ---- Units ---------------------------------------------------------------------------------
 
-UNIT_HALF_UM = 36.5
+# The kit's Magic generator draws cap_cmim up to 30 um a side, so each 4 pF unit is four square
+# quarters, placed common-centroid in the layout.
+UNIT_QUARTER_UM = 25.79
 # C1 is precharged and shares with C2 while X hangs on its top plate. X's load (comparator input,
 # wire, switch junctions and its compensation capacitors, about 100 fF at tt) would take part in
-# that share and lift level 1, so each half of C1 is smaller by that much capacitance.
-C1_HALF_UM = 35.78
-BOTTOM_PLATE_FF = 28.5
-JOIN_UM = {1: 90, 7: 90}
-JOIN_DEFAULT_UM = 70
-CHAIN_UM = 40
-X_UM = 100
+# that share and lift level 1, so each quarter of C1 is smaller by a quarter of that capacitance.
+C1_QUARTER_UM = 23.04
+QUARTERS = "abcd"
 
 # ---- Compensation ----------------------------------------------------------------------------
 
 # Every trial lifts the floating islands of the stack, and each island's parasitic takes its
 # charge through all the units below it, so the loss is quadratic in the bits. Step node S<w>
-# rises from 0 to VREF while unit w is in the stack, and a kit capacitor from an island to it
-# puts back the charge that the island's parasitic takes as unit w lifts it. Island B<a> is
-# afloat only while unit a is kept, so its capacitors act in the upper codes alone. Sizes in
-# fF, from the minimax fit of model/array_charge.py over tt, ss_cold and ff_hot.
+# rises from 0 to VREF while unit w is in the stack, and a capacitor from an island to it puts
+# back the charge that the island's parasitic takes as unit w lifts it. Island B<a> is afloat
+# only while unit a is kept, so its capacitors act in the upper codes alone. The capacitors
+# here are MIM and follow the MIM corner. The islands' wiring and junctions do not, so most of
+# their compensation is drawn as metal fingers in the layout (layout/hutsar_array.tcl), which
+# no schematic device can stand for. Sizes in fF, from the minimax fit of
+# model/fit_compensation.py on the extracted array over tt, ss_cold and ff_hot.
 COMPENSATION_FF = {
-    ("X", 1): 50.57, ("X", 2): 16.91, ("X", 3): 14.54, ("X", 4): 9.57, ("X", 6): 3.24,
-    ("B1", 2): 99.06, ("B1", 3): 42.69, ("B1", 4): 18.14, ("B1", 5): 12.19, ("B1", 6): 2.32,
-    ("B2", 3): 13.63, ("B2", 4): 6.10, ("B2", 5): 4.89,
-    ("B3", 4): 5.29, ("B3", 5): 7.89,
-    ("B4", 5): 4.17, ("B4", 6): 3.93,
-    ("B5", 6): 6.04,
+    ("X", 1): 336.15, ("X", 2): 185.82, ("X", 3): 93.22, ("X", 4): 43.41, ("X", 5): 17.96,
+    ("B1", 5): 2.17, ("B1", 6): 2.44, ("B4", 6): 7.46, ("B5", 6): 13.85,
 }
 STEP_UNITS = range(1, 7)
 MIM_FF_PER_UM2 = 1.5
 MIM_FF_PER_UM = 0.04
-COMPENSATION_WIRE_UM = 20
 
 # ---- Switch sizes --------------------------------------------------------------------------
 
@@ -85,10 +80,6 @@ def mim_side_um(value_ff):
     perimeter = 4 * MIM_FF_PER_UM
     side = (-perimeter + (perimeter ** 2 + 4 * MIM_FF_PER_UM2 * value_ff) ** 0.5) / (2 * MIM_FF_PER_UM2)
     return round(side, 2)
-
-
-def wire_ff(length_um):
-    return round(length_um * WIRE_AF_PER_UM / 1000, 2)
 
 
 def chain(i):
@@ -168,25 +159,19 @@ def ground(sheet, x, y, name, node, on, size, reason):
 
 
 def compensation(sheet, x, island, unit, value):
-    """Capacitor from an island to step node S<unit>, and its wire; returns their top pins."""
+    """Capacitor from an island to step node S<unit>; returns its top pin."""
     side = mim_side_um(value)
     top, _ = capacitor(sheet, x, ROW_COMP, mim(f"Cc_{island}_{unit}", island, f"S{unit}", f"{side}u",
                                                note(f"{value} fF from the fit")))
-    wire_top, _ = capacitor(sheet, x + PAIR_PITCH // 2, ROW_COMP,
-                            wire(f"Cwc_{island}_{unit}", island, f"{wire_ff(COMPENSATION_WIRE_UM)}f",
-                                 note(f"wire to the capacitor, {COMPENSATION_WIRE_UM} um")))
-    return [top, wire_top]
+    return [top]
 
 
 def island_x(sheet, left):
-    """X's reset, wire and compensation on a rail from the X port; returns the X bus."""
+    """X's reset and compensation on a rail from the X port; returns the X bus."""
     sheet.text(left, ROW_SHARE - 150, "island X, comparator input", 0.4)
     taps = [ground(sheet, left + 250, ROW_COMP, "reset_x", "X", "reset_on", RESET_X_N,
                    "X and C1 emptied in one cycle, X held under 32 fF")["D"]]
-    top, _ = capacitor(sheet, left + 450, ROW_COMP, wire("Cwx", "X", f"{wire_ff(X_UM)}f",
-                                                         note(f"X wire to the comparator, {X_UM} um")))
-    taps.append(top)
-    x = left + 650
+    x = left + 450
     for (island, unit), value in COMPENSATION_FF.items():
         if island == "X":
             taps += compensation(sheet, x, island, unit, value)
@@ -227,7 +212,6 @@ def unit_column(sheet, unit, left):
     position of the next bus."""
     top_plate = f"T{unit}"
     bottom_plate = "VSS" if unit == UNITS else f"B{unit}"
-    length = JOIN_UM.get(unit, JOIN_DEFAULT_UM)
     chained = unit < UNITS - 1
     pairs = [(w, value) for (island, w), value in COMPENSATION_FF.items() if island == bottom_plate]
 
@@ -257,7 +241,7 @@ def unit_column(sheet, unit, left):
         sheet.join(f"T{share}", top, (left - 90, top[1]), (left - 90, RAIL_TOP))
     top_taps, bottom_taps = [bottom], []
 
-    # top plate: top switch, reset, wire and the two halves
+    # top plate: top switch, reset and the four quarters
     if unit < UNITS:
         p_size = HIGH_P if unit == 1 else CHAIN_P
         reason = ("carries X up to 0.8 V" if unit == 1
@@ -270,13 +254,10 @@ def unit_column(sheet, unit, left):
         sheet.join(chain(unit - 1), (left, ROW_TOP + 50), (left, ROW_BYPASS + (50 if unit > 1 else -50)))
     top_taps.append(ground(sheet, left + 640, ROW_TOP, f"reset_t{unit}", top_plate, "reset_on", RESET_N,
                            "empties the unit in one cycle")["D"])
-    top, _ = capacitor(sheet, left + 820, ROW_TOP, wire(f"Cwt{unit}", top_plate, f"{wire_ff(length)}f",
-                                                        note(f"top plate wire, {length} um")))
-    top_taps.append(top)
-    for half, x in (("a", left + 1000), ("b", left + 1180)):
-        side, reason = ((C1_HALF_UM, "half of C1, less X's load") if unit == 1
-                        else (UNIT_HALF_UM, "half of a 4 pF unit, common centroid"))
-        plates = mim(f"C{unit}{half}", top_plate, bottom_plate, f"{side}u", note(reason))
+    for quarter, x in zip(QUARTERS, range(left + 820, left + 1400, CAP_PITCH)):
+        side, reason = ((C1_QUARTER_UM, "quarter of C1, less X's load") if unit == 1
+                        else (UNIT_QUARTER_UM, "quarter of a 4 pF unit, common centroid"))
+        plates = mim(f"C{unit}{quarter}", top_plate, bottom_plate, f"{side}u", note(reason))
         top, bottom = capacitor(sheet, x, ROW_TOP, plates, label_bottom=False)
         top_taps.append(top)
         bottom_taps.append(bottom)
@@ -288,17 +269,11 @@ def unit_column(sheet, unit, left):
         sheet.label(left + 1280, RAIL_BOTTOM, "VSS", right=True)
         return right
 
-    # bottom plate: ground switch and dummy, plate and wire parasitics
+    # bottom plate: ground switch and dummy
     bottom_taps.append(ground(sheet, x_ground, ROW_BOTTOM, f"gnd{unit}", bottom_plate,
                               f"gnd{unit}_on", GROUND_N, "sharing tau at ss_cold with two in series")["D"])
     if chained:
         bottom_taps += dummy(sheet, x_ground + 290, unit)
-    parasitics = (("Cpb", BOTTOM_PLATE_FF, "Metal5 bottom plates of both halves"),
-                  ("Cwb", wire_ff(length), f"bottom plate wire, {length} um"))
-    for index, (prefix, value, words) in enumerate(parasitics):
-        top, _ = capacitor(sheet, x_plates + index * CAP_PITCH, ROW_BOTTOM,
-                           wire(f"{prefix}{unit}", bottom_plate, f"{value}f", note(words)))
-        bottom_taps.append(top)
 
     # compensation of the island, on a spur of the bottom rail
     spur = []
@@ -322,10 +297,6 @@ def unit_column(sheet, unit, left):
                                      "chain TG, minimum L, which leaks least in this kit")
         sheet.join(chain(unit - 1), top, (left, top[1]))
         sheet.join(chain(unit), corner, (right, corner[1]))
-        chain_wire = wire(f"Cwn{unit}", chain(unit), f"{wire_ff(CHAIN_UM)}f",
-                          note(f"chain wire, {CHAIN_UM} um"))
-        top, _ = capacitor(sheet, right - 150, ROW_COMP + 30, chain_wire)
-        sheet.join(chain(unit), top, (top[0], RAIL_COMP + 70), (right, RAIL_COMP + 70))
     rail(sheet, bottom_plate, RAIL_BOTTOM, bottom_taps, extra=spur)
     sheet.label(min(x for x, _ in bottom_taps), RAIL_BOTTOM, bottom_plate)
     if chained:

@@ -254,3 +254,41 @@ latch's cross-coupled devices (2 um2) gave 4.18 mV there, and with the latch's i
 doubled (16 um2) 3.73 mV, so the latch's input pair sets most of what the preamplifier's gain
 does not divide away. That change is not carried through the corners and the whole converter
 yet; the case is listed in signoff/pending as crossing_offset.
+
+21. Cold starts of the extracted array stopped with "timestep too small"
+========================================================================
+
+The levels bench starts every forced conversion cold (uic) with the supply ramping up. On the
+extracted array at ss_cold one of the 63 conversions of a run stopped with "timestep too small,
+trouble with node vdd", a different one as the layout or the settings changed: at the corner of
+the 10 ns supply ramp (9.66 ns), at the corner of a 20 ns ramp (18.6 ns), and mid-conversion
+(441 ns and 816 ns), with KLU and with ngspice's own solver. Each case repeats when its
+transition is run alone. A retry inside the deck does not help, since signoff voids a run that
+printed any ngspice error. On the failing transitions, a smooth supply (exponential, 4 ns time
+constant), a 5 ohm supply resistance, no decoupling capacitor, a largest step of 1 ns and a
+relative tolerance of 1e-4 each ran through, with levels within 0.05 mV of one another. Over
+whole ss_cold runs of all 63 transitions, the 5 ohm supply and the missing decoupling capacitor
+each stopped once more; the smooth supply with a 1 ns largest step ran through (run "ss_cold
+step 1n", `signoff sim`, 18 minutes against about 17 with 2 ns). The bench now has both. A
+relative tolerance of 1e-4 would cost 70 % more time on the longest runs of the check.
+
+22. The drawn array lost its linearity to island wiring
+=======================================================
+
+The first extracted array carried 80 to 110 fF of wiring on each top plate and 80 to 143 fF on
+each bottom plate (about 15 fF of each between a unit's own plates), against the schematic's
+estimates of 2 fF and 34 fF. At tt its levels gave
+DNL 1.03 LSB at code 31, INL 1.13 LSB and a gain error of -3.0 %. Most of the wiring was in the
+Metal3 bus between the row of switches and the capacitors: the island tracks had grounded
+shields between them, lay far from the capacitors, and were 0.5 um wide. The islands now lie in
+chain order next to one another (each track's neighbours are nodes that its switches join to
+it), nearest the row, without shields, on 0.4 um tracks, which cut the wiring to ground by about
+a third (table in the README, section 4). The charge model then reproduced the extracted levels
+within 2.4 mV rms once it took the extracted couplings between islands as capacitors.
+
+Refitting the MIM compensation on that model stalled at 0.44 LSB over the three corners: the MIM
+moves by 10 % between them while the wiring it compensates does not. Part of the compensation is
+therefore drawn as metal-finger capacitors (Metal3 to Metal5 over a Metal2 plate on the step
+node), which do not follow the MIM corner; the model fit then reached 0.28 LSB at every corner.
+The finger sizes are in layout/hutsar_array.tcl, and model/fit_compensation.py fits both kinds
+together on the extracted netlist and the transistor levels.

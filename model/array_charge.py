@@ -64,10 +64,12 @@ def controls(cycle, bits):
 @dataclass
 class Array:
     """Units, island parasitics to ground and compensation capacitors to the step nodes.
-    compensation maps (island node, step node) to fF."""
+    compensation maps (island node, step node) to fF, and coupling (node, node) to fF for
+    wiring between islands or from an island to a driven node."""
     unit_ff: list = field(default_factory=lambda: [4000.0] * UNITS)
     parasitic_ff: dict = field(default_factory=dict)
     compensation: dict = field(default_factory=dict)
+    coupling: dict = field(default_factory=dict)
     vref: float = 0.8
 
     def nodes(self):
@@ -98,6 +100,8 @@ class Array:
             add(node, "GND", value)
         for (node, step), value in self.compensation.items():
             add(node, step, value)
+        for (node, other), value in self.coupling.items():
+            add(node, other, value)
         # VREF and the step nodes are driven; a small self term keeps the matrix regular.
         for name in names[-len(STEPS) - 1:]:
             add(name, "GND", 1.0)

@@ -6,10 +6,13 @@
 """The transistor levels of the present design are the starting point, and the charge model
 gives only how each level moves with each capacitor. A step is then the minimax solution of
 that linear problem over tt, ss_cold and ff_hot together, held within a trust region.
-Run: python3 model/fit_compensation.py tt=LOG ss_cold=LOG ff_hot=LOG
-where each LOG is a transcript of the levels bench of the present cells/gen_array.py."""
+Run: python3 model/fit_compensation.py [extracted=NETLIST] tt=LOG ss_cold=LOG ff_hot=LOG
+where each LOG is a transcript of the levels bench of the present cells/gen_array.py, and
+NETLIST the array's extracted netlist (build/extracted/hutsar_array.spice) when the levels
+come from the layout."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -37,36 +40,99 @@ PARASITIC_FF = {
 }
 MIM_SCALE = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}
 
+# The wire loads that the schematic carried when the table was taken. With the layout drawn,
+# the extracted wiring takes their place: to ground where it meets VSS, VDD or a control
+# line, and as couplings where it meets another island, VREF or a step node. A unit's own
+# top-to-bottom coupling adds to the unit and is left out.
+SCHEMATIC_WIRES_FF = {"X": 5.5, "T": [2.48, 1.93, 1.93, 1.93, 1.93, 1.93, 2.48],
+                      "B": [33.73, 32.08, 31.53, 31.53, 30.98, 30.43], "N": [1.1] * 5}
+
+
+def island_names():
+    return (["X"] + [f"T{u}" for u in range(1, 8)] + [f"B{u}" for u in range(1, 7)]
+            + [f"N{i}" for i in range(1, 6)])
+
+
+def extracted_wiring(path):
+    """fF from each island to ground, and between node pairs, in an extracted netlist."""
+    islands = island_names()
+    driven = ["VREF"] + [f"S{w}" for w in range(1, 7)]
+    ground = dict.fromkeys(islands, 0.0)
+    coupling = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].upper().startswith("C"):
+            continue
+        a, b = sorted((fields[1].upper(), fields[2].upper()), key=lambda n: n not in islands)
+        value = float(fields[3]) * 1e15
+        if a not in islands or {a, b} in [{f"T{u}", f"B{u}"} for u in range(1, 7)]:
+            continue
+        if b in islands or b in driven:
+            coupling[(a, b)] = coupling.get((a, b), 0.0) + value
+        else:
+            ground[a] += value
+    if not any(ground.values()):
+        raise SystemExit(f"{path}: no capacitance on any island of the array")
+    return ground, coupling
+
+
+def with_layout(path):
+    """The table with the schematic's wire loads swapped for the extracted wiring."""
+    ground, coupling = extracted_wiring(path)
+    table = {}
+    for corner, row in PARASITIC_FF.items():
+        table[corner] = {"X": row["X"] - SCHEMATIC_WIRES_FF["X"] + ground["X"], "coupling": coupling}
+        for kind in "TBN":
+            table[corner][kind] = [value - estimate + ground[f"{kind}{index + 1}"] for index, (value, estimate)
+                                   in enumerate(zip(row[kind], SCHEMATIC_WIRES_FF[kind]))]
+    return table
+
+
 # ---- Fit settings ----------------------------------------------------------------------------
 
 CANDIDATES = [("X", w) for w in range(1, 7)] + [(f"B{a}", w) for a in range(1, 6)
                                                 for w in range(a + 1, 7)]
-SMALLEST_FF = 2.13                    # square cap_cmim of the kit's least side, 1.14 um
+SMALLEST_FF = 2.17                    # square cap_cmim of 1.15 um, the least side on the 5 nm grid
 ABSOLUTE_WEIGHT = 0.5                 # absolute INL counts half
-ALL_ONES_WEIGHT = 1.2                 # the all-ones levels at tt, in LSB
+# The all-ones levels at tt count 2.5 times. Their row is judged on the array bench, whose
+# first level read 0.9 mV above the levels bench's on the extracted array, so the fit keeps
+# them within about 1.5 mV rather than the row's 3.125.
+ALL_ONES_WEIGHT = 2.5
 ALL_ONES = [31, 47, 55, 59, 61, 62]   # transitions 32, 48, 56, 60, 62 and 63
+ALL_ONES_MV = [400, 600, 700, 750, 775, 787.5]
 TRUST_FF = 8.0                        # or 40 % of a capacitor, whichever is more
-C1_TRIM_FF = 40.0
+C1_TRIM_FF = 100.0
 
 
 def mim_ff(side_um):
     return gen_array.MIM_FF_PER_UM2 * side_um ** 2 + 4 * gen_array.MIM_FF_PER_UM * side_um
 
 
-def model(sizes, c1_ff, corner):
-    table, scale = PARASITIC_FF[corner], MIM_SCALE[corner]
+def wiring_table(path=ROOT / "layout" / "hutsar_array.tcl"):
+    """The layout's metal-finger compensation, fF by (island, step unit)."""
+    text = Path(path).read_text()
+    block = re.search(r"set wiring_compensation \{([^}]*)\}", text)
+    if not block:
+        raise SystemExit(f"{path}: no wiring_compensation table")
+    fields = block.group(1).split()
+    return {(fields[i], int(fields[i + 1][1:])): float(fields[i + 2]) for i in range(0, len(fields), 3)}
+
+
+def model(sizes, c1_ff, corner, parasitics=PARASITIC_FF, wiring=None):
+    """Levels for MIM sizes (which follow the MIM corner) and wiring sizes (which do not)."""
+    table, scale = parasitics[corner], MIM_SCALE[corner]
     parasitic = {"X": table["X"]}
     parasitic.update({f"T{u + 1}": value for u, value in enumerate(table["T"])})
     parasitic.update({f"B{u + 1}": value for u, value in enumerate(table["B"])})
     parasitic.update({f"N{i + 1}": value for i, value in enumerate(table["N"])})
+    wiring = np.zeros(len(CANDIDATES)) if wiring is None else wiring
     compensation = {}
-    for (island, unit), value in zip(CANDIDATES, sizes):
-        if value > 0:
-            compensation[(island, f"S{unit}")] = value * scale
-            parasitic[island] += gen_array.wire_ff(gen_array.COMPENSATION_WIRE_UM) * scale
-    unit_ff = 2 * mim_ff(gen_array.UNIT_HALF_UM) * scale
+    for (island, unit), value, drawn in zip(CANDIDATES, sizes, wiring):
+        if value * scale + drawn != 0:
+            compensation[(island, f"S{unit}")] = value * scale + drawn
+    unit_ff = 4 * mim_ff(gen_array.UNIT_QUARTER_UM) * scale
     return Array(unit_ff=[c1_ff * scale] + [unit_ff] * 6, parasitic_ff=parasitic,
-                 compensation=compensation).transition_levels()
+                 compensation=compensation, coupling=table.get("coupling", {})).transition_levels()
 
 
 def figures(levels, corner):
@@ -97,22 +163,29 @@ def box_least_squares(matrix, target, weight, low, high, iterations=1500):
 
 def main():
     logs = dict(argument.split("=", 1) for argument in sys.argv[1:])
+    extracted = "extracted" in logs
+    parasitics = with_layout(logs.pop("extracted")) if extracted else PARASITIC_FF
     corners = ["tt", "ss_cold", "ff_hot"]
     measured = {corner: read_levels(Path(logs[corner]).read_text()) for corner in corners}
 
-    # Present design, with C1 as a trim on top of the model's own precharge rule
-    present = np.array([gen_array.COMPENSATION_FF.get(key, 0.0) for key in CANDIDATES])
-    c1_present = 2 * mim_ff(gen_array.C1_HALF_UM)
-    variables = np.append(present, c1_present)
+    # Present design: MIM sizes, the layout's metal fingers and C1. An extracted netlist holds
+    # the fingers already, so the model adds only their change.
+    count = len(CANDIDATES)
+    mim = np.array([gen_array.COMPENSATION_FF.get(key, 0.0) for key in CANDIDATES])
+    drawn = wiring_table()
+    wiring = np.array([drawn.get(key, 0.0) for key in CANDIDATES])
+    c1_present = 4 * mim_ff(gen_array.C1_QUARTER_UM)
+    variables = np.concatenate([mim, wiring, [c1_present]])
+
+    def levels(point, corner):
+        added = point[count:2 * count] - (wiring if extracted else 0.0)
+        return model(point[:count], point[-1], corner, parasitics, added)
+
     jacobian = {}
     for corner in corners:
-        base = model(present, c1_present, corner)
-        columns = []
-        for index in range(len(variables)):
-            moved = variables.copy()
-            moved[index] += 1.0
-            columns.append(model(moved[:-1], moved[-1], corner) - base)
-        jacobian[corner] = np.array(columns).T
+        base = levels(variables, corner)
+        jacobian[corner] = np.array([levels(variables + unit, corner) - base
+                                     for unit in np.eye(len(variables))]).T
 
     def predicted(point, corner):
         return measured[corner] + jacobian[corner] @ (point - variables)
@@ -147,26 +220,33 @@ def main():
                 point = candidate
                 break
 
-    # ---- Capacitors below the kit's least size go or grow to it
-    sizes = point[:-1]
+    # ---- MIM capacitors below the kit's least size go or grow to it; fingers under 1 fF go
+    sizes = point[:count]
     sizes = np.where(sizes < SMALLEST_FF / 2, 0.0, np.maximum(sizes, SMALLEST_FF))
-    point = np.append(sizes, point[-1])
+    fingers = np.where(point[count:2 * count] < 1.0, 0.0, point[count:2 * count])
+    point = np.concatenate([sizes, fingers, point[-1:]])
 
     print(f"present worst {worst(variables):.3f} LSB, predicted {worst(point):.3f} LSB")
     for corner in corners:
         dnl, inl, absolute = linearity(predicted(point, corner))
         print(f"{corner:8} DNL {np.abs(dnl).max():.3f}  INL {np.abs(inl).max():.3f}  "
               f"absolute INL {np.abs(absolute).max():.3f}")
+    errors = 1000 * (predicted(point, "tt")[ALL_ONES] - np.array(ALL_ONES_MV) / 1000)
+    print("all-ones levels at tt, mV from nominal:", " ".join(f"{error:+.2f}" for error in errors))
     print("COMPENSATION_FF = {")
     for (island, unit), value in zip(CANDIDATES, sizes):
         if value > 0:
             print(f'    ("{island}", {unit}): {value:.2f},')
     print("}")
-    half = point[-1] / 2
+    print("set wiring_compensation {")
+    print("   " + "".join(f" {island} S{unit} {value:.1f}" for (island, unit), value
+                         in zip(CANDIDATES, fingers) if value > 0))
+    print("}")
+    quarter = point[-1] / 4
     perimeter = 4 * gen_array.MIM_FF_PER_UM
-    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * gen_array.MIM_FF_PER_UM2 * half)) \
+    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * gen_array.MIM_FF_PER_UM2 * quarter)) \
         / (2 * gen_array.MIM_FF_PER_UM2)
-    print(f"C1_HALF_UM = {side:.2f}")
+    print(f"C1_QUARTER_UM = {side:.2f}")
 
 
 if __name__ == "__main__":
