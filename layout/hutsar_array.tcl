@@ -357,7 +357,7 @@ namespace eval switch_tiles {
 
     # ---- Row end ---------------------------------------------------------------------------
 
-    # Joins the bus's grounded shields to the VSS rail.
+    # Joins the bus's grounded tracks to the VSS rail.
     proc tile_end {name labels} {
         start_cell $name
         set width 2.0
@@ -1129,28 +1129,19 @@ proc free_x {x width} {
 }
 
 # Each capacitor goes beside the island that it serves, from the left end of the island's
-# other stubs. The island is on the top plate, so that the Metal5 plate's larger parasitic
+# other stubs. A MIM's island is on its top plate, so that the Metal5 plate's larger parasitic
 # falls on the driven step node.
+set capacitors {}
 foreach {island step side} $compensation {
-    set cell [string map {. p} comp_$side]
-    if {![info exists made($cell)]} {
-        set made($cell) [comp_cap $cell $side 0]
-        load hutsar_array
-    }
-    set comp $made($cell)
-    set start [tcl::mathfunc::min {*}[lmap stub $stubs {
-        expr {[lindex $stub 0] eq $island ? [lindex $stub 1] : 1e9}}]]
-    set x [free_x [expr {max(1.0, $start - 2.0)}] [dict get $comp width]]
-    place $cell $x $strip_bottom
-    lappend taken [list $x [expr {$x + [dict get $comp width]}]]
-    lappend stubs [list $island [expr {$x + [dict get $comp pins ISLAND]}] $strip_bottom above]
-    lappend stubs [list $step [expr {$x + [dict get $comp pins STEP]}] $strip_bottom above]
+    lappend capacitors comp_cap $island $step $side
 }
-
 foreach {island step value} $wiring_compensation {
-    set cell [string map {. p} finger_$value]
+    lappend capacitors finger_cap $island $step $value
+}
+foreach {kind island step size} $capacitors {
+    set cell [string map {. p} ${kind}_$size]
     if {![info exists made($cell)]} {
-        set made($cell) [finger_cap $cell $value 0]
+        set made($cell) [$kind $cell $size 0]
         load hutsar_array
     }
     set comp $made($cell)

@@ -7,7 +7,8 @@
 
 Rows and limits come from the configuration and the limits file it includes; figures at each
 corner come from the run's spec/values.csv (the worst over the other run settings, such as the
-offset bench's levels); each row's status comes from report.json.
+offset bench's levels); each row's status comes from report.json, and whether it comes from
+the extracted array from the netlists of its bench's runs.
 Run: python3 tools/results_table.py CONFIG RUN_FOLDER "RUN NAME" > table.md
 """
 
@@ -55,6 +56,18 @@ def statuses(report_json):
     return found
 
 
+def source(folder, row):
+    """Whether the row's bench simulated the extracted array or schematics alone: read from
+    the netlists that signoff handed to the bench's runs."""
+    bench = row["figure"].split(".", 1)[0]
+    netlists = list((folder / "spec" / bench).glob("*/cells.spice"))
+    if not netlists:
+        return "not measured"
+    if any("extracted by Magic" in path.read_text() for path in netlists):
+        return "extracted array"
+    return "schematic"
+
+
 def limit(row):
     return f"<= {row['max']}" if "max" in row else f">= {row['min']}"
 
@@ -72,8 +85,7 @@ def main():
         for corner in CORNERS:
             value = figures.get(name, {}).get(corner)
             cells.append("" if value is None else f"{value:.4g}")
-        measured = name in figures
-        source = "schematic" if measured else "not measured"
+        origin = source(folder, row) if name in figures else "not measured"
         if row.get("stretch"):
             value = figures.get(name, {})
             met = bool(value) and all(
@@ -85,7 +97,7 @@ def main():
         else:
             state = status.get(name, "not judged")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-              + f" | {source} | {state} |")
+              + f" | {origin} | {state} |")
     print()
     print(f"Figures from the run '{run_name}'. Blank: not measured at that corner.")
 
