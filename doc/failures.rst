@@ -283,7 +283,7 @@ Metal3 bus between the row of switches and the capacitors: the island tracks had
 shields between them, lay far from the capacitors, and were 0.5 um wide. The islands now lie in
 chain order next to one another (each track's neighbours are nodes that its switches join to
 it), nearest the row, without shields, on 0.4 um tracks, which cut the wiring to ground by about
-a third (table in the README, section 4). The charge model then reproduced the extracted levels
+a third (table in the README, section 6). The charge model then reproduced the extracted levels
 within 2.4 mV rms once it took the extracted couplings between islands as capacitors.
 
 Refitting the MIM compensation on that model stalled at 0.44 LSB over the three corners: the MIM

@@ -81,6 +81,9 @@ configurations at once. hutsar_array ended SIGNOFF PASS (DRC, LVS, array_dnl and
 fault), hutsar SIGNOFF OPEN with only the rows listed in signoff/pending failing. Every bench
 that holds the array simulated its extracted netlist (capacitance only); the track-and-hold and
 the comparator are schematics, and the offset bench holds no array. The model is not built.
+The fresh-clone run of `.ci/run` on commit 96ec22d with nothing beside it (run "CI 96ec22d",
+1259 s, with one more simulation running on the machine) ended the same way, lock not
+applicable, and printed the same figure for every row of both configurations.
 Sections 4.6 to 4.8 are runs of the schematic array from before it was drawn, not repeated on
 the extracted array in this release.
 
@@ -130,14 +133,16 @@ of its own through the real sequencer with forced decisions, and reads X at the 
 that forms the transition's trial stack. The comparator loads X with its other input held at the
 transition for the whole conversion. The post script tools/measure.py gives DNL over codes 1 to
 62 and INL against the line through the first and last transitions; absolute INL is against the
-ideal transitions at m LSB. The rows come from the run "CI da7fdab" (extracted array, relative
-tolerance 1e-3); ss_hot, which is not a corner of the array's configuration, was not run on the
-extracted array for this table.
+ideal transitions at m LSB. The tt, ss_cold and ff_hot rows come from the run "CI da7fdab"
+(extracted array, relative tolerance 1e-3). ss_hot is not a corner of the array's configuration;
+its row comes from the run "levels ss_hot 96ec22d": the same bench on the extracted array through
+the converter's configuration (relative tolerance 1e-4), by `signoff sim`, 2026-12-25.
 
 | corner | DNL min (LSB) | DNL max (LSB) | INL min (LSB) | INL max (LSB) | absolute INL (LSB) | gain error (%) | missing codes |
 |---|---|---|---|---|---|---|---|
 | tt | -0.293 | +0.271 | -0.349 | +0.275 | 0.395 | -0.40 | 0 |
 | ss_cold | -0.276 | +0.289 | -0.358 | +0.229 | 0.437 | -0.42 | 0 |
+| ss_hot | -0.271 | +0.250 | -0.376 | +0.209 | 0.527 | -0.60 | 0 |
 | ff_hot | -0.301 | +0.328 | -0.361 | +0.261 | 0.433 | -0.31 | 0 |
 
 No code is missing. The DNL is within the row's 0.5 LSB everywhere and within the plan's budget
