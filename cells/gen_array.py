@@ -34,9 +34,9 @@ QUARTERS = "abcd"
 # rises from 0 to VREF while unit w is in the stack, and a capacitor from an island to it puts
 # back the charge that the island's parasitic takes as unit w lifts it. Island B<a> is afloat
 # only while unit a is kept, so its capacitors act in the upper codes alone. The capacitors
-# here are MIM and follow the MIM corner. The islands' wiring and junctions do not, so most of
-# their compensation is drawn as metal fingers in the layout (layout/hutsar_array.tcl), which
-# no schematic device can stand for. Sizes in fF, from the minimax fit of
+# here are MIM and follow the MIM corner. The islands' wiring and junctions do not, so part of
+# their compensation, most of it on the bottom plates, is drawn as metal fingers in the layout
+# (layout/hutsar_array.tcl), which no schematic device can stand for. Sizes in fF, from the minimax fit of
 # model/fit_compensation.py on the extracted array over tt, ss_cold and ff_hot.
 COMPENSATION_FF = {
     ("X", 1): 336.15, ("X", 2): 185.82, ("X", 3): 93.22, ("X", 4): 43.41, ("X", 5): 17.96,

@@ -603,11 +603,6 @@ proc caps::pin {net x labels} {
     }
 }
 
-proc caps::new_cell {name} {
-    cellname create $name
-    load $name
-}
-
 # ---- Array geometry ---------------------------------------------------------
 
 proc caps::unit_at {column row} {
@@ -775,7 +770,7 @@ proc caps::dummy_tie {column labels} {
 proc cap_array {name labels} {
     set unit_cell  [caps::mim_cell $caps::quarter]
     set lsb_cell   [caps::mim_cell $caps::quarter_lsb]
-    caps::new_cell $name
+    start_cell $name
     set pins [dict create]
 
     # quarters
@@ -879,7 +874,7 @@ proc comp_cap {name side labels} {
         error "comp_cap: side $side is under the least MIM of $caps::least_mim um"
     }
     set cell [caps::mim_cell $side]
-    caps::new_cell $name
+    start_cell $name
     set pins [dict create]
     set plate [expr {$side + 2 * $caps::m5_over}]
     set inset [caps::vmim_inset $side]
@@ -1040,6 +1035,16 @@ proc track_of {net} {
 
 # ---- Placement -------------------------------------------------------------------------------
 
+# Each distinct cell is drawn once, by the given command, and its dict kept for every copy.
+proc made_cell {cell args} {
+    global made
+    if {![info exists made($cell)]} {
+        set made($cell) [{*}$args]
+        load hutsar_array
+    }
+    return $made($cell)
+}
+
 # Stubs: net, x, the end of the pin, and the side it comes from (below, above or riser).
 set stubs {}
 set ports {}
@@ -1049,11 +1054,7 @@ set x 0
 foreach entry $row {
     lassign $entry kind name arguments nets
     set cell [string map {. p} [join [concat $kind $arguments] _]]
-    if {![info exists made($cell)]} {
-        set made($cell) [tile_$kind $cell {*}$arguments 0]
-        load hutsar_array
-    }
-    set tile $made($cell)
+    set tile [made_cell $cell tile_$kind $cell {*}$arguments 0]
     place $cell $x 0
     dict for {pin where} [dict get $tile pins] {
         if {![dict exists $nets $pin]} { continue }
@@ -1140,11 +1141,7 @@ foreach {island step value} $wiring_compensation {
 }
 foreach {kind island step size} $capacitors {
     set cell [string map {. p} ${kind}_$size]
-    if {![info exists made($cell)]} {
-        set made($cell) [$kind $cell $size 0]
-        load hutsar_array
-    }
-    set comp $made($cell)
+    set comp [made_cell $cell $kind $cell $size 0]
     set start [tcl::mathfunc::min {*}[lmap stub $stubs {
         expr {[lindex $stub 0] eq $island ? [lindex $stub 1] : 1e9}}]]
     set x [free_x [expr {max(1.0, $start - 2.0)}] [dict get $comp width]]

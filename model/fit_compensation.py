@@ -242,11 +242,7 @@ def main():
     print("   " + "".join(f" {island} S{unit} {value:.1f}" for (island, unit), value
                          in zip(CANDIDATES, fingers) if value > 0))
     print("}")
-    quarter = point[-1] / 4
-    perimeter = 4 * gen_array.MIM_FF_PER_UM
-    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * gen_array.MIM_FF_PER_UM2 * quarter)) \
-        / (2 * gen_array.MIM_FF_PER_UM2)
-    print(f"C1_QUARTER_UM = {side:.2f}")
+    print(f"C1_QUARTER_UM = {gen_array.mim_side_um(point[-1] / 4):.2f}")
 
 
 if __name__ == "__main__":
