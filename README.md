@@ -84,6 +84,8 @@ the comparator are schematics, and the offset bench holds no array. The model is
 The fresh-clone run of `.ci/run` on commit 96ec22d with nothing beside it (run "CI 96ec22d",
 1259 s, with one more simulation running on the machine) ended the same way, lock not
 applicable, and printed the same figure for every row of both configurations.
+So did the run on commit 725bb10, a clean-up of the layout script that leaves its GDS equal
+(run "CI 725bb10", shared lock beside it, 1104 s).
 Sections 4.6 to 4.8 are runs of the schematic array from before it was drawn, not repeated on
 the extracted array in this release.
 
