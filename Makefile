@@ -13,26 +13,31 @@ NETLISTS  := $(CELLS:%=$(BUILD)/%.spice)
 LAYOUT    := $(BUILD)/layout/hutsar_array.gds
 SEQ_LIB   := $(BUILD)/hutsar_seq.so
 RTL       := rtl/hutsar_seq.sv rtl/hutsar_seq_cosim.sv
+MODEL     := $(BUILD)/model/hutsar_model
+MODEL_SRC := rtl/hutsar_seq.sv model/hutsar_model.sv model/hutsar_model_tb.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The array's three levels runs are the longest single runs of the check, so they get a core
-# each and the converter's configuration shares out the rest. More processes than cores made
-# every run slower than its share: with 11 on 8 cores a convert run took 18 minutes against
-# 11 (failure note 19).
+# each and the converter's configuration shares out the rest, with one process more than the
+# cores left: the converter's runs outlast the array's by some ten minutes, in which the
+# array's cores would idle. Far more processes than cores made every run slower than its
+# share: with 11 on 8 cores a convert run took 18 minutes against 11 (failure note 19).
 CORES          := $(shell nproc)
 ARRAY_JOBS     := 3
-CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) + 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all netlists layout layout-png seq convert test levels crossings mismatch transitions check clean
+.PHONY: all netlists layout layout-png seq model convert test levels model-levels crossings mismatch transitions check clean
 
-all: netlists layout seq
+all: netlists layout seq model
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUT)
 
 seq: $(SEQ_LIB)
+
+model: $(MODEL)
 
 # ---- Leaf schematics -------------------------------------------------------------------------
 
@@ -68,6 +73,15 @@ $(SEQ_LIB): $(RTL) | $(BUILD)
 	test "$$(grep -o 'out_[a-z]*' $(BUILD)/vlnggen/_obj_dir/outputs.h | xargs)" = "out_word out_array"
 	mv $(BUILD)/vlnggen/.so $@
 
+# ---- Model ---------------------------------------------------------------------------------
+
+# The real-number model under the real sequencer, as one Verilator program.
+$(MODEL): $(MODEL_SRC) | $(BUILD)
+	rm -rf $(BUILD)/model/obj_dir && mkdir -p $(BUILD)/model
+	verilator --binary --timing -O2 --unroll-count 1 -Wno-fatal --top-module hutsar_model_tb \
+	    --Mdir $(BUILD)/model/obj_dir -o hutsar_model $(MODEL_SRC) > $(BUILD)/model/verilator.log 2>&1
+	mv $(BUILD)/model/obj_dir/hutsar_model $@
+
 $(BUILD):
 	mkdir -p $@
 
@@ -85,7 +99,7 @@ $(PACKAGES): | $(BUILD)
 convert: all $(PACKAGES)
 	signoff sim signoff/hutsar.toml convert --corner tt
 
-test: $(PACKAGES)
+test: $(MODEL) $(PACKAGES)
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # The levels bench at all four corners, outside CI. ss_hot is not a corner of the array's own
@@ -100,6 +114,11 @@ levels: all $(PACKAGES)
 	cat $(BUILD)/levels/array.log $(BUILD)/levels/ss_hot.log; exit $$status
 
 # ---- Runs outside CI -------------------------------------------------------------------------
+
+# The model's 63 levels against the transistor levels bench, at every corner.
+model-levels: all $(PACKAGES)
+	signoff sim signoff/hutsar.toml model_levels --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
+	    --out $(BUILD)/model_levels
 
 # Each block's shortest bench at the six crossings of benches/crossings.toml, then the levels
 # bench and one whole-converter run at the two crossings with the least margin in the first

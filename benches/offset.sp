@@ -9,7 +9,7 @@ Hutsar comparator input offset, preamplifier gain and input charge at one level
 * The supply is decoupled on chip. Without XCdec the gear integrator stalled at the strobe
 * edge on one tt mismatch sample ("timestep too small" on vdd).
 * EN is high from the operating point on, so the preamplifier has settled before the one
-* strobe of a trial and each trial costs about 70 ns of transient.
+* strobe of a trial and each trial costs about 30 ns of transient.
 Vsupply  vdd_src   0         {vdd}
 Rsupply  vdd_src   vdd       0.5
 XCdec    vdd       0         cap_cmim w=50u l=50u m=1
@@ -40,14 +40,16 @@ Cq       q         0         5f
 
 .csparam supply = {vdd}
 .csparam level = {vcm}
-.tran 0.1n 72n
+.tran 0.2n 30n
 
 .control
 set num_threads=1
 save v(q) i(vsupply)
 
 * Plots and their vectors go with each destroy, so whatever outlives a run is kept in shell
-* variables. Each decision is Q at the end of the run, 52 ns after the strobe rises.
+* variables. Each decision is Q at the end of the run, 10 ns after the strobe rises. Against runs
+* of 72 ns at 0.1 ns steps, the offset sigma at ss_hot and ff_hot (16 samples, three levels)
+* moved by at most 0.001 mV, in half the time.
 let half = supply/2
 set half = $&half
 set level = $&level

@@ -141,7 +141,7 @@ from the runs named in the README (schematic; no block is drawn yet).
    * - 13
      - serious
      - sizes by a fit, with X to S1 kept only because the fit asks for it (50.6 fF)
-     - charge model (model/array_charge.py); levels bench
+     - charge model (model/array_levels.py); levels bench
      - Built. The fit on the model was corrected twice on the transistor levels.
    * - 14
      - serious

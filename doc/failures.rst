@@ -292,3 +292,46 @@ therefore drawn as metal-finger capacitors (Metal3 to Metal5 over a Metal2 plate
 node), which do not follow the MIM corner; the model fit then reached 0.28 LSB at every corner.
 The finger sizes are in layout/hutsar_array.tcl, and model/fit_compensation.py fits both kinds
 together on the extracted netlist and the transistor levels.
+
+23. The model's levels missed the transistors' by a third of an LSB
+====================================================================
+
+The model's 63 forced levels were compared with those of the levels bench on the extracted
+array (the check's runs at tt, ss_cold and ff_hot, relative tolerance 1e-3), with the model's
+parameters from its block decks at the same corner. The largest difference, in LSB at tt,
+ss_cold and ff_hot:
+
+- the capacitance matrix of the open array alone: 0.26, 0.25, 0.23;
+- with the charge that each switch edge puts on its islands, taken with every island held by a
+  source: 0.16, 0.15, 0.34. The chain nodes carry 10 to 15 fF, and as the reset opens, four
+  switches open on each of them at once. Held nodes take half of each channel's charge, which
+  left the model's chain nodes at -0.27 to -0.30 V, where the transistors' sat at -0.12 V (tt)
+  and -0.06 V (ff_hot), held up by subthreshold conduction of the open switches. Each chain node
+  then brought its wrong charge into the stack as it joined;
+- with the subthreshold law for the open switches, scaled from their conductance with both sides
+  at 0.2 V, also to ground: 0.18, 0.70, 1.51. To ground the two sides are not equal, and the
+  conductance read there is not the channel's, so the law made the islands leak 10 to 30 nA;
+- with that law between islands only, a conductance to ground, and the charges after the reset's
+  release taken from the array itself with every island afloat (benches/model_release.sp):
+  0.24, 0.19, 0.16. With the conductances read at 0 V in place of 0.2 V: 0.23, 0.24, 0.32.
+
+The model keeps the last but one. A relative tolerance of 1e-3 in the switch-charge transient
+halved its time, but moved edge charges by up to 0.6 fC and the levels at tt by 0.05 LSB, so it
+runs at the configuration's 1e-4.
+
+`make model-levels` then compared the model with the levels bench in the converter's
+configuration (relative tolerance 1e-4) at all four corners: 0.240, 0.194, 0.273 and 0.162 LSB
+at tt, ss_cold, ss_hot and ff_hot. ss_hot misses the 0.25 LSB that marks a model fault, and
+stands in signoff/pending. There and at tt the model lies 0.13 to 0.17 LSB above the transistors
+on average, with 0.05 to 0.07 LSB rms about that mean, so most of the difference is an offset
+common to all levels, which moves no DNL or INL. Taking the comparator's load as its charge over
+X's swing from VREF to the level (a ramp) in place of its capacitance at balance gave 0.257,
+0.147, 0.279 and 0.223 LSB, and was dropped.
+
+24. Verilator unrolled the model into 41 MB of C++
+==================================================
+
+The first build of the model took 169 s, 162 of them compiling: Verilator unrolls every loop of
+up to 64 passes, and the charge solver's nested loops over 26 nodes became 41 MB of C++. With
+``--unroll-count 1`` the program is 0.8 MB of C++, builds in 11 s, runs the ramp in 1.1 s
+instead of 1.5 s, and writes the same ramp to the last digit.

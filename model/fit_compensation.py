@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------------------------
 
 """The transistor levels of the present design are the starting point, and the charge model
-gives only how each level moves with each capacitor. A step is then the minimax solution of
-that linear problem over tt, ss_cold and ff_hot together, held within a trust region.
+(the SystemVerilog model with ideal switches, through array_levels.py) gives only how each
+level moves with each capacitor. A step is then the minimax solution of that linear problem
+over tt, ss_cold and ff_hot together, held within a trust region.
 Run: python3 model/fit_compensation.py [extracted=NETLIST] tt=LOG ss_cold=LOG ff_hot=LOG
 where each LOG is a transcript of the levels bench of the present cells/gen_array.py, and
 NETLIST the array's extracted netlist (build/extracted/hutsar_array.spice) when the levels
@@ -21,9 +22,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tools"), str(ROOT / "cells")]
 
+import array_levels                               # noqa: E402
 import gen_array                                  # noqa: E402
-from array_charge import Array, linearity         # noqa: E402
-from measure import read_levels                   # noqa: E402
+from measure import linearity, read_levels        # noqa: E402
 
 # ---- Island parasitics -----------------------------------------------------------------------
 
@@ -131,15 +132,15 @@ def model(sizes, c1_ff, corner, parasitics=PARASITIC_FF, wiring=None):
         if value * scale + drawn != 0:
             compensation[(island, f"S{unit}")] = value * scale + drawn
     unit_ff = 4 * mim_ff(gen_array.UNIT_QUARTER_UM) * scale
-    return Array(unit_ff=[c1_ff * scale] + [unit_ff] * 6, parasitic_ff=parasitic,
-                 compensation=compensation, coupling=table.get("coupling", {})).transition_levels()
+    return array_levels.levels([c1_ff * scale] + [unit_ff] * 6, parasitic, compensation,
+                               table.get("coupling", {}))
 
 
 def figures(levels, corner):
-    dnl, inl, absolute = linearity(levels)
-    parts = [dnl, inl, ABSOLUTE_WEIGHT * absolute]
+    result = linearity(levels)
+    parts = [result.dnl, result.inl, ABSOLUTE_WEIGHT * result.inl_abs]
     if corner == "tt":
-        parts.append(ALL_ONES_WEIGHT * absolute[ALL_ONES])
+        parts.append(ALL_ONES_WEIGHT * result.inl_abs[ALL_ONES])
     return np.concatenate(parts)
 
 
@@ -228,9 +229,9 @@ def main():
 
     print(f"present worst {worst(variables):.3f} LSB, predicted {worst(point):.3f} LSB")
     for corner in corners:
-        dnl, inl, absolute = linearity(predicted(point, corner))
-        print(f"{corner:8} DNL {np.abs(dnl).max():.3f}  INL {np.abs(inl).max():.3f}  "
-              f"absolute INL {np.abs(absolute).max():.3f}")
+        result = linearity(predicted(point, corner))
+        print(f"{corner:8} DNL {np.abs(result.dnl).max():.3f}  INL {np.abs(result.inl).max():.3f}  "
+              f"absolute INL {np.abs(result.inl_abs).max():.3f}")
     errors = 1000 * (predicted(point, "tt")[ALL_ONES] - np.array(ALL_ONES_MV) / 1000)
     print("all-ones levels at tt, mV from nominal:", " ".join(f"{error:+.2f}" for error in errors))
     print("COMPENSATION_FF = {")
@@ -246,4 +247,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except array_levels.ModelError as error:
+        sys.exit(f"fit_compensation.py: {error}")

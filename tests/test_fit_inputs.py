@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tools"), str(ROOT / "cells")]
 
-from array_charge import Array                                        # noqa: E402
+from array_levels import levels                                       # noqa: E402
 from fit_compensation import extracted_wiring, wiring_table           # noqa: E402
 
 NETLIST = """* hutsar_array, extracted by Magic
@@ -60,9 +60,9 @@ def test_finger_table_is_read(tmp_path):
 
 
 def test_coupling_to_a_step_acts_as_compensation():
-    parasitic = {"X": 80.0, "B1": 40.0}
-    as_compensation = Array(parasitic_ff=parasitic, compensation={("B1", "S2"): 30.0})
-    as_coupling = Array(parasitic_ff=parasitic, coupling={("B1", "S2"): 30.0})
-    without = Array(parasitic_ff=parasitic)
-    assert np.allclose(as_compensation.transition_levels(), as_coupling.transition_levels())
-    assert not np.allclose(without.transition_levels(), as_coupling.transition_levels(), atol=1e-4)
+    units, parasitic = [4000.0] * 7, {"X": 80.0, "B1": 40.0}
+    as_compensation = levels(units, parasitic, compensation={("B1", "S2"): 30.0})
+    as_coupling = levels(units, parasitic, coupling={("B1", "S2"): 30.0})
+    without = levels(units, parasitic)
+    assert np.allclose(as_compensation, as_coupling)
+    assert not np.allclose(without, as_coupling, atol=1e-4)

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# model_bench.py    Model parameters from block runs, and the model's runs
+# ------------------------------------------------------------------------------------------
+
+"""Run by signoff as a command bench, once for each corner and sample: `ramp` for the bench
+model, `agree` for the bench agree and `levels` for the bench model_levels."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure                                   # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "hutsar_model"
+
+ISLANDS = ["x"] + [f"t{u}" for u in range(1, 8)] + [f"b{u}" for u in range(1, 7)] \
+    + [f"n{i}" for i in range(1, 6)]
+DRIVEN = ["vref"] + [f"s{w}" for w in range(1, 7)]
+
+# ---- Switch sets of benches/model_array.sp --------------------------------------------------
+
+# Each level of the deck's transient lasts five slots. For each control, the nodes of its own
+# switches; no node meets two switches of one set.
+SLOTS_PER_LEVEL = 5
+CHARGE_LEVELS   = [0.0, 0.8]
+
+
+def chain(index):
+    return "x" if index == 0 else f"n{index}"
+
+
+SWITCH_NODES = {0: ["x"] + [f"t{u}" for u in range(1, 8)], 1: ["t1"]}
+SWITCH_NODES.update({1 + u: [f"b{u}"] for u in range(1, 7)})
+SWITCH_NODES.update({7 + u: [f"t{u}", chain(u - 1)] for u in range(1, 7)})
+SWITCH_NODES.update({13 + u: [f"b{u}", f"n{u}"] for u in range(1, 6)})
+SWITCH_NODES.update({18 + u: [chain(u - 1), f"n{u}"] for u in range(1, 6)})
+SWITCH_NODES.update({23 + s: [f"t{s}", f"t{s + 1}"] for s in range(1, 7)})
+
+RESET, PRE, GROUND = [0], [1], list(range(2, 8))
+TOP, BOTTOM = list(range(8, 14)), list(range(14, 19))
+BYPASS_ODD, BYPASS_EVEN = [19, 21, 23], [20, 22]
+SHARE_ODD, SHARE_EVEN = [24, 26, 28], [25, 27, 29]
+SETS = {
+    # (level, slot)  controls
+    (0, 1): RESET + BOTTOM,
+    (0, 2): GROUND + TOP,
+    (0, 3): BYPASS_ODD + SHARE_ODD,
+    (0, 4): BYPASS_EVEN + SHARE_EVEN,
+    (1, 1): TOP,
+    (1, 2): BOTTOM + SHARE_EVEN + PRE,
+    (1, 3): BYPASS_ODD + SHARE_ODD,
+    (1, 4): BYPASS_EVEN,
+}
+
+# A conductance under this is left out of the leakage, which it could not move by a microvolt
+# in a conversion.
+LEAKAGE_FLOOR_S = 1e-15
+
+# ---- Comparator and track-and-hold decks ------------------------------------------------------
+
+OFFSET_LEVELS   = [0.0125, 0.5, 0.7875]
+LOAD_LEVELS     = [0.0125, 0.4, 0.7875]
+PEDESTAL_INPUTS = [0.0, 0.4, 0.8]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- Block runs ---------------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def flattened(path, cells):
+    """A deck's lines with $ROOT filled in and the project's own includes written in place, as
+    signoff writes a plain deck; an include of a cell that the corner's netlist holds is left
+    out, as signoff leaves out a deck's own copy of a cell."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            included = path.parent / fields[1]
+            if included.stem.lower() not in cells:
+                lines += flattened(included, cells)
+        else:
+            lines.append(line)
+    return lines
+
+
+def simulate(deck, name):
+    """The deck with the corner's header and cells after its title line, run in SIGNOFF_DIR.
+    Returns the transcript."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text().lower().split("\n")
+    cells = {line.split()[1] for line in netlist if line.startswith(".subckt ")}
+    lines = flattened(ROOT / deck, cells)
+    text = [lines[0], f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}"] + lines[1:]
+    (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=err).returncode
+    transcript = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in (folder / f"{name}.err").read_text(errors="replace").splitlines()
+              + transcript.splitlines() if line.lstrip().lower().startswith("error")]
+    if status != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {status}"
+        raise BenchError(f"{name}.sp failed: {reason}")
+    return transcript
+
+
+def figures(transcript, names):
+    return {name: value for name, (value, _) in measure.read_figures(transcript, names).items()}
+
+
+def array_parameters():
+    """Nodal capacitance matrix and switch edge charges of the array."""
+    columns = [f"{kind}_{other}_{node}" for kind in ("cap", "cond") for node in ISLANDS
+               for other in ISLANDS + DRIVEN]
+    transcript = simulate("benches/model_array.sp", "array")
+    found = figures(transcript, columns + ["capacitances_done", "bias_v", "slot_s", "width_s",
+                                           "switches_done"])
+    matrix = {(other, node): found[f"cap_{other}_{node}"]
+              for node in ISLANDS for other in ISLANDS + DRIVEN}
+    leakage = leakage_paths(found, found["bias_v"], thermal_voltage())
+    data = np.loadtxt(Path(environment("SIGNOFF_DIR")) / "switch_currents.dat", ndmin=2)
+    return matrix, edge_charges(data, found["slot_s"], found["width_s"]), leakage
+
+
+def edge_charges(data, slot, width):
+    """Charge that each set's closing and opening edges put on their islands, from the held
+    currents of the switch transient: time, then a current column for every island."""
+    period = SLOTS_PER_LEVEL * slot
+    if data.ndim != 2 or data.shape[1] != 2 * len(ISLANDS):
+        raise BenchError(f"switch currents have {data.shape[-1]} columns, not {2 * len(ISLANDS)}")
+    time, currents = data[:, 0], data[:, 1::2]
+    if np.any(np.diff(time) <= 0) or time[-1] < len(CHARGE_LEVELS) * period * (1 - 1e-6):
+        raise BenchError("switch currents are cut short or out of order")
+
+    def charge(start, stop):
+        inside = (time >= start) & (time <= stop)
+        return np.trapezoid(currents[inside], time[inside], axis=0)
+
+    charges = {}
+    for (level, position), controls in SETS.items():
+        edge = level * period + position * slot
+        closing = charge(edge - 1e-9, edge + width - 1e-9)
+        opening = charge(edge + width - 1e-9, edge + slot - 1e-9)
+        for control in controls:
+            for node in SWITCH_NODES[control]:
+                column = ISLANDS.index(node)
+                charges[(control, node, level)] = (closing[column], opening[column])
+    return charges
+
+
+def release_charges(matrix):
+    transcript = simulate("benches/model_release.sp", "release")
+    names = ISLANDS + DRIVEN[1:]
+    found = figures(transcript, [f"release_{node}" for node in names])
+    return released(matrix, {node: found[f"release_{node}"] for node in names})
+
+
+def released(matrix, voltages):
+    """Charge on each island after the reset opens, against the emptied array: the nodal
+    matrix times the voltages of the islands and step nodes. VREF does not move."""
+    return {island: sum(matrix[(node, island)] * voltages[node] for node in voltages)
+            for island in ISLANDS}
+
+
+def thermal_voltage():
+    return 1.380649e-23 * (float(environment("SIGNOFF_TEMP")) + 273.15) / 1.602176634e-19
+
+
+def leakage_paths(found, bias, thermal):
+    """Between islands, the scale current of the open switches' subthreshold law,
+    I = K (exp(-vb/UT) - exp(-va/UT)) from a to b, from their conductance with both sides at
+    the bias, G = K/UT exp(-bias/UT). To ground, what the island leaks to no other island, as
+    a conductance: that law does not hold with its two sides apart."""
+    scale = thermal * np.exp(bias / thermal)
+    paths, ground = {}, {}
+    for index, node in enumerate(ISLANDS):
+        row = sum(found[f"cond_{other}_{node}"] for other in ISLANDS + DRIVEN)
+        for other in ISLANDS[index + 1:]:
+            conductance = -(found[f"cond_{other}_{node}"] + found[f"cond_{node}_{other}"]) / 2
+            if conductance > LEAKAGE_FLOOR_S:
+                paths[(node, other)] = conductance * scale
+        if row > LEAKAGE_FLOOR_S:
+            ground[node] = row
+    return paths, ground
+
+
+def comparator_parameters():
+    transcript = simulate("benches/model_comp.sp", "comparator")
+    names = [f"offset{i}_mv" for i in range(len(OFFSET_LEVELS))] \
+        + [f"load{i}_ff" for i in range(len(LOAD_LEVELS))]
+    found = figures(transcript, names)
+    offsets = [found[f"offset{i}_mv"] / 1000 for i in range(len(OFFSET_LEVELS))]
+    loads = [found[f"load{i}_ff"] * 1e-15 for i in range(len(LOAD_LEVELS))]
+    return offsets, loads
+
+
+def hold_parameters():
+    transcript = simulate("benches/model_th.sp", "hold")
+    found = figures(transcript, [f"pedestal{i}_mv" for i in range(len(PEDESTAL_INPUTS))])
+    return [found[f"pedestal{i}_mv"] / 1000 for i in range(len(PEDESTAL_INPUTS))]
+
+
+def write_parameters(path):
+    matrix, charges, leakage = array_parameters()
+    released = release_charges(matrix)
+    offsets, loads = comparator_parameters()
+    pedestals = hold_parameters()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    sample = os.environ.get("SIGNOFF_SEED") or "nominal"
+    lines = [f"# Hutsar model parameters at {corner}, sample {sample}, written by "
+             "model/model_bench.py from its block runs"]
+    lines += [f"cap {other} {node} {value:.6e}" for (other, node), value in matrix.items()]
+    lines += [f"switch {control} {node} {CHARGE_LEVELS[level]} {closing:.6e} {opening:.6e}"
+              for (control, node, level), (closing, opening) in sorted(charges.items())]
+    lines += [f"release {node} {value:.6e}" for node, value in released.items()]
+    lines += [f"thermal {thermal_voltage():.6e}"]
+    paths, ground = leakage
+    lines += [f"leak {a} {b} {value:.6e}" for (a, b), value in paths.items()]
+    lines += [f"ground {node} {value:.6e}" for node, value in ground.items()]
+    lines += [f"offset {level} {value:.6e}" for level, value in zip(OFFSET_LEVELS, offsets)]
+    lines += [f"load {level} {value:.6e}" for level, value in zip(LOAD_LEVELS, loads)]
+    lines += [f"pedestal {level} {value:.6e}" for level, value in zip(PEDESTAL_INPUTS, pedestals)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---- Model runs ---------------------------------------------------------------------------------
+
+def run_model(parameters, mode, out, *extra):
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is not built; run make")
+    result = subprocess.run([str(MODEL), f"+params={parameters}", f"+mode={mode}", f"+out={out}",
+                             f"+vref={measure.VREF}", *extra], capture_output=True, text=True)
+    if result.returncode != 0 or not out.is_file():
+        raise BenchError(f"model run ({mode}) failed: {(result.stdout + result.stderr).strip()}")
+    return out.read_text()
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("ramp", "agree", "levels"):
+        raise BenchError("usage: model_bench.py ramp|agree|levels")
+    folder = Path(environment("SIGNOFF_DIR"))
+    parameters = folder / "model.params"
+    write_parameters(parameters)
+
+    if argv[1] == "ramp":
+        inputs, codes = measure.read_ramp(run_model(parameters, "ramp", folder / "ramp.txt"))
+        result = measure.ramp_linearity(inputs, codes)
+        for name, value in measure.linearity_figures(result):
+            print(measure.format_figure(name, value))
+    elif argv[1] == "agree":
+        inputs, transistor = measure.read_conversions(simulate("benches/convert.sp", "convert"))
+        (folder / "inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
+        _, model = measure.read_conversions(run_model(parameters, "inputs", folder / "codes.txt",
+                                                      f"+inputs={folder / 'inputs.txt'}"))
+        for index, (value, ours) in enumerate(zip(transistor, model), 1):
+            print(measure.format_figure(f"transistor_code{index}", value))
+            print(measure.format_figure(f"model_code{index}", ours))
+        print(measure.format_figure("code_diff_lsb", measure.code_error(transistor, model)))
+    else:
+        model = measure.read_levels(run_model(parameters, "levels", folder / "levels.txt"))
+        transistor = measure.read_levels(simulate("benches/levels.sp", "levels"))
+        for index, (value, ours) in enumerate(zip(transistor, model), 1):
+            print(measure.format_figure(f"transistor_level{index}_mv", value * 1000))
+            print(measure.format_figure(f"model_level{index}_mv", ours * 1000))
+        difference = (model - transistor) / (measure.VREF / measure.CODES)
+        print(measure.format_figure("level_diff_lsb", float(np.abs(difference).max())))
+        print(measure.format_figure("level_diff_transition", int(np.abs(difference).argmax()) + 1))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -50,9 +50,11 @@ with its reason. These targets run outside CI, and their results are recorded in
 | `make crossings` | each block's shortest bench at the six crossings of the ranges in benches/crossings.toml, then the levels bench and a whole-converter run at the two worst of them |
 | `make mismatch` | the levels bench at tt under seeds 1 to 4, and the whole converter at the five acceptance inputs under seeds 1 and 2 |
 | `make transitions` | the whole converter at tt on the codes beside the array's three worst transitions |
+| `make model-levels` | the model's 63 transition levels against the levels bench's, each from its own parameters, at all four corners (about 30 minutes on 4 cores) |
 | `make test` | the tests alone |
 | `make layout` | the array's GDS from layout/hutsar_array.tcl, into build/layout/ (part of every build) |
 | `make layout-png` | the picture of the layout in doc/, from that GDS |
+| `make model` | the real-number model under the sequencer, as one Verilator program in build/model/ (part of every build) |
 
 ## 3. Ports
 
@@ -278,6 +280,7 @@ bug; `signoff run` applies it to a copy of the project and checks that a passing
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | compensation_wrong_step | hutsar | X's largest compensation capacitor labelled to step node S2 in place of S1 in the schematic, which the layout follows | row all_ones_levels (array bench, tt, extracted array): 96.5 mV against 3.125 mV, with trial levels 2 to 6 about 96 mV high |
+| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array); on a copy at tt without mismatch (`signoff sim`, 2026-12-25) the model gave DNL 2.02 LSB, INL 2.45 LSB and 8 missing codes |
 | layout_wrong_island | hutsar_array | every pair's top-plate down-wire named after the unit of its column's lower pair, so that six units' upper pairs join their mirror unit's top plate | LVS of hutsar_array |
 
 In the run "CI da7fdab" both faults checks passed (135 s and 3 s). The figure of the first comes
@@ -322,7 +325,7 @@ fingers. C1 is four quarters of 23.04 um (3.20 pF), the other units four of 25.7
 
 ### 5.2 Sizing and its record
 
-The sizes were first fitted on the charge model (model/array_charge.py, ideal switches, island
+The sizes were first fitted on the charge model (model/array_levels.py, ideal switches, island
 parasitics from an AC run of the open array at each corner), by a minimax of DNL, INL and half of
 the absolute INL over tt, ss_cold with wcs passives and ff_hot with bcs passives together. That
 model reproduces the transistor levels of the landed array within about 1 mV rms, but it holds no
@@ -456,8 +459,40 @@ The project's folders hold the following.
 | layout/ | the array's layout script for Magic (hutsar_array.tcl) |
 | rtl/ | sequencer and its cosim wrapper |
 | benches/ | ngspice decks; crossings.toml, the configuration of the crossing runs |
-| model/ | charge model of the array (array_charge.py) and the minimax sizing of its compensation (fit_compensation.py) |
+| model/ | the real-number model and its testbench (hutsar_model.sv, hutsar_model_tb.sv), the model bench (model_bench.py), the array's levels from the model for the sizing (array_levels.py), and the minimax sizing of the compensation (fit_compensation.py) |
 | tools/ | measurement code (measure.py: DNL, INL and code errors from transcripts), bench_times.py, results_table.py, levels_table.py and island_table.py (the tables above), layout_png.py (the layout's picture) |
 | tests/ | tests of the measurement code and of the charge model; their inputs in tests/cases/, with the scripts that wrote the levels transcripts and the variants of the convert transcript; the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the converter and of the array, the copies of the locked limits, and the pending list |
 | doc/ | design review table, design failure notes, and the layout's picture (written by tools/layout_png.py) |
+
+## 10. Model
+
+model/hutsar_model.sv is a real-number model of the analog blocks with their own ports: ctl[29:0],
+track, en and strobe in, vin and vref as reals, cmp out. model/hutsar_model_tb.sv runs it under
+the real sequencer, rtl/hutsar_seq.sv, and Verilator builds both into one program
+(build/model/hutsar_model, `make model`). The array is a nodal capacitance matrix over its 19
+islands, VREF and the six step nodes. Closed switches join islands into groups; a group that
+holds ground, VREF or a step node takes its voltage, and every other group keeps its charge, so
+that its voltage solves C u = q. Each control edge is two such solves, as the drivers make it:
+the switches whose control fell open first, then those whose control rose close, with the step
+nodes as their gates set them. Each edge adds the charge that the opening or closing switch
+puts on its islands, between the open switches the subthreshold law moves charge, and the
+track-and-hold holds its input plus the pedestal. The comparator decides 2 ns after the strobe
+rises, with its offset at that level, and loads X with its input capacitance at the held input.
+
+The parameters come from the blocks at the run's corner and mismatch sample, through the
+configuration's header and netlists, the array's being its extraction. model/model_bench.py
+runs four decks and writes the parameter file in the run's folder.
+
+| deck | block | gives |
+|---|---|---|
+| benches/model_array.sp | array, every island held by a source | capacitance matrix (19 AC runs at 1 MHz, islands at 0.2 V), open-switch conductances, and the charge of each switch edge at 0 V and at VREF (a transient of eight sets of switches, each node on one switch of its set) |
+| benches/model_release.sp | array, islands afloat | the charge on each island after the reset opens, which the chain nodes of a few fF cannot take as a held node would (failure note 23) |
+| benches/model_comp.sp | comparator | offset by bisection at 12.5, 500 and 787.5 mV, and the input capacitance at INN at 12.5, 400 and 787.5 mV |
+| benches/model_th.sp | track-and-hold | pedestal at 0, 0.4 and 0.8 V |
+
+The model bench then converts a ramp from -1 to 65 LSB at 16 points per LSB and prints the
+linearity through tools/measure.py (rows model_dnl, model_inl and model_inl_stretch, 16 samples
+at every corner). The agree bench converts the five acceptance inputs on transistors (the
+convert deck) and in the model from its own parameters, and prints the largest code difference
+(row agreement). A model run takes about 25 s, 21 of them in the block decks.
