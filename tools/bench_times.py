@@ -3,9 +3,10 @@
 # bench_times.py    Core-minutes of each bench in a sign-off run
 # ------------------------------------------------------------------------------------------
 
-"""Each run folder holds the deck that signoff wrote (run.sp) and the log that ngspice kept
-writing to the end (run.log). Every run is one single-threaded ngspice process, so the time
-between the two files is the core time that the run used."""
+"""Each run folder holds what signoff wrote at the start, the deck (run.sp) or a command bench's
+command line (command.log.cmd), and the log that was written to the end (run.log or
+command.log). Every run is single-threaded, one ngspice process or a command that runs its
+simulations one after another, so the time between the two files is the core time it used."""
 
 import sys
 from collections import defaultdict
@@ -15,12 +16,17 @@ from pathlib import Path
 def bench_times(spec_folder):
     seconds = defaultdict(float)
     runs = defaultdict(int)
-    for deck in sorted(Path(spec_folder).glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if not log.exists():
-            raise SystemExit(f"no run.log beside {deck}")
-        bench = deck.parent.parent.name
-        seconds[bench] += log.stat().st_mtime - deck.stat().st_mtime
+    for folder in sorted(path for path in Path(spec_folder).glob("*/*") if path.is_dir()):
+        if (folder / "run.sp").exists():
+            start, end = folder / "run.sp", folder / "run.log"
+        elif (folder / "command.log.cmd").exists():
+            start, end = folder / "command.log.cmd", folder / "command.log"
+        else:
+            raise SystemExit(f"{folder} holds neither a deck nor a command line")
+        if not end.exists():
+            raise SystemExit(f"no {end.name} beside {start}")
+        bench = folder.parent.name
+        seconds[bench] += end.stat().st_mtime - start.stat().st_mtime
         runs[bench] += 1
     if not runs:
         raise SystemExit(f"no runs found under {spec_folder}")
