@@ -4,7 +4,7 @@ Hutsar model parameters: comparator offset and input load at three levels
 * ------------------------------------------------------------------------------------------
 
 * The model bench puts the corner's header and cells in front of this deck. The search is
-* that of the offset bench, with one strobe 5 ns into a 20 ns run.
+* that of the offset bench, with one strobe 5 ns into a 15 ns run.
 .include $ROOT/spice/hutsar_comp.spice
 
 * ---- Supply and controls -------------------------------------------------------------------
@@ -48,12 +48,12 @@ foreach level 0.0125 0.5 0.7875
   set high = 0.03
   save v(q)
   alter vtrial dc = $high
-  tran 0.2n 20n
+  tran 0.2n 15n
   let decision = v(q)[length(v(q)) - 1]
   set decision_high = $&decision
   destroy all
   alter vtrial dc = $low
-  tran 0.2n 20n
+  tran 0.2n 15n
   let decision = v(q)[length(v(q)) - 1]
   set decision_low = $&decision
   destroy all
@@ -62,7 +62,7 @@ foreach level 0.0125 0.5 0.7875
       let middle = ($low + $high)/2
       set middle = $&middle
       alter vtrial dc = $middle
-      tran 0.2n 20n
+      tran 0.2n 15n
       let decision = v(q)[length(v(q)) - 1]
       if decision > $half
         set high = $middle

@@ -317,7 +317,10 @@ ss_cold and ff_hot:
 
 The model keeps the last but one. A relative tolerance of 1e-3 in the switch-charge transient
 halved its time, but moved edge charges by up to 0.6 fC and the levels at tt by 0.05 LSB, so it
-runs at the configuration's 1e-4.
+first ran at the configuration's 1e-4. In the first check with the model (run "CI 31a6728") that
+transient stopped with "timestep too small" on one ss_cold sample, and the check took 31
+minutes; with 1 ns control edges and 1e-3 it ran through on that sample in 13 s against 21 s,
+and the model-to-transistor comparison below is of that deck.
 
 `make model-levels` then compared the model with the levels bench in the converter's
 configuration (relative tolerance 1e-4) at all four corners: 0.240, 0.194, 0.273 and 0.162 LSB
@@ -335,3 +338,19 @@ The first build of the model took 169 s, 162 of them compiling: Verilator unroll
 up to 64 passes, and the charge solver's nested loops over 26 nodes became 41 MB of C++. With
 ``--unroll-count 1`` the program is 0.8 MB of C++, builds in 11 s, runs the ramp in 1.1 s
 instead of 1.5 s, and writes the same ramp to the last digit.
+
+25. The switch-charge transient stalled on ss_cold samples
+==========================================================
+
+In the first check with the model (run "CI 31a6728", which took 31 minutes) one ss_cold sample
+of the model bench stopped with "timestep too small" in the array deck's transient, always at
+the output of the bottom1 driver, 2 to 3 ns after another set of switches closed. Over the 16
+ss_cold samples, each change tried moved the stall to other samples: 1 ns control edges, a
+largest step of 2 ns and then 1 ns, the transient ahead of the AC runs, more iterations a time
+point, a 1 Gohm shunt, and the trapezoidal rule. Gear and the trapezoidal rule stall on different
+samples, and on a sample that both ran through they gave the same edge charges to 0.1 fC
+(0.04 fC rms). The model bench therefore runs the deck again with the trapezoidal rule when a
+transient stops on its time step, and fails if that stops too; all 16 ss_cold samples then ran
+through, one of them on the second run. The deck keeps 1 ns edges and a 1 ns largest step, and
+reads the edge charges at 0 V only: at VREF as well they moved the model's largest difference
+from the transistor levels by at most 0.008 LSB, at twice the time.

@@ -27,7 +27,8 @@ module hutsar_model (
     localparam real DECISION_NS = 2.0;
     localparam real LEAK_STEP_NS = 8.0;
 
-    // Switch charges are read with every island held at 0 V or at VREF.
+    // Switch charges may be read with every island held at 0 V and at VREF, and are drawn
+    // between the two; the array deck reads them at 0 V.
     real charge_level [LEVELS] = '{0.0, 0.8};
 
     // ---- parameters, from the block simulations ------------------------------

@@ -26,10 +26,10 @@ DRIVEN = ["vref"] + [f"s{w}" for w in range(1, 7)]
 
 # ---- Switch sets of benches/model_array.sp --------------------------------------------------
 
-# Each level of the deck's transient lasts five slots. For each control, the nodes of its own
-# switches; no node meets two switches of one set.
+# The deck's transient reads the sets in slots 1 to 4 of five, all at 0 V. For each control,
+# the nodes of its own switches; no node meets two switches of one set.
 SLOTS_PER_LEVEL = 5
-CHARGE_LEVELS   = [0.0, 0.8]
+CHARGE_LEVELS   = [0.0]
 
 
 def chain(index):
@@ -52,11 +52,7 @@ SETS = {
     (0, 1): RESET + BOTTOM,
     (0, 2): GROUND + TOP,
     (0, 3): BYPASS_ODD + SHARE_ODD,
-    (0, 4): BYPASS_EVEN + SHARE_EVEN,
-    (1, 1): TOP,
-    (1, 2): BOTTOM + SHARE_EVEN + PRE,
-    (1, 3): BYPASS_ODD + SHARE_ODD,
-    (1, 4): BYPASS_EVEN,
+    (0, 4): BYPASS_EVEN + SHARE_EVEN + PRE,
 }
 
 # A conductance under this is left out of the leakage, which it could not move by a microvolt
@@ -99,22 +95,30 @@ def flattened(path, cells):
     return lines
 
 
-def simulate(deck, name):
-    """The deck with the corner's header and cells after its title line, run in SIGNOFF_DIR.
-    Returns the transcript."""
+class StepTooSmall(BenchError):
+    pass
+
+
+def simulate(deck, name, options=()):
+    """The deck with the corner's header and cells, and any further option lines, after its
+    title line, run in SIGNOFF_DIR. Returns the transcript."""
     folder = Path(environment("SIGNOFF_DIR"))
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text().lower().split("\n")
     cells = {line.split()[1] for line in netlist if line.startswith(".subckt ")}
     lines = flattened(ROOT / deck, cells)
     text = [lines[0], f".include {environment('SIGNOFF_HEADER')}",
-            f".include {environment('SIGNOFF_NETLIST')}"] + lines[1:]
+            f".include {environment('SIGNOFF_NETLIST')}", *options] + lines[1:]
     (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=err).returncode
     transcript = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in (folder / f"{name}.err").read_text(errors="replace").splitlines()
-              + transcript.splitlines() if line.lstrip().lower().startswith("error")]
+    messages = (folder / f"{name}.err").read_text(errors="replace")
+    # An analysis that stops on its time step leaves the rest of the control script running.
+    if "timestep too small" in messages.lower():
+        raise StepTooSmall(f"{name}.sp failed: a transient stopped with timestep too small")
+    errors = [line for line in messages.splitlines() + transcript.splitlines()
+              if line.lstrip().lower().startswith("error")]
     if status != 0 or errors:
         reason = errors[0].strip() if errors else f"exit status {status}"
         raise BenchError(f"{name}.sp failed: {reason}")
@@ -129,7 +133,12 @@ def array_parameters():
     """Nodal capacitance matrix and switch edge charges of the array."""
     columns = [f"{kind}_{other}_{node}" for kind in ("cap", "cond") for node in ISLANDS
                for other in ISLANDS + DRIVEN]
-    transcript = simulate("benches/model_array.sp", "array")
+    # Gear integration stalls now and then in the array's drivers at ss_cold; the
+    # trapezoidal rule gives the same edge charges to 0.1 fC (failure note 25).
+    try:
+        transcript = simulate("benches/model_array.sp", "array")
+    except StepTooSmall:
+        transcript = simulate("benches/model_array.sp", "array_trap", [".option method=trap"])
     found = figures(transcript, columns + ["capacitances_done", "bias_v", "slot_s", "width_s",
                                            "switches_done"])
     matrix = {(other, node): found[f"cap_{other}_{node}"]

@@ -32,15 +32,14 @@ def currents(pulses, points_per_slot=450):
 
 
 def test_closing_and_opening_charges_land_on_their_edges():
-    # bottom1 closes at 0 V in slot 1 and top2 opens at VREF in slot 1 of the second level
-    period = bench.SLOTS_PER_LEVEL * SLOT
+    # bottom1 closes in slot 1 and top2 opens in slot 2
     data = currents([("b1", SLOT + 1e-9, 2e-9, 1e-6),
-                     ("t2", period + SLOT + WIDTH + 1e-9, 3e-9, -2e-6)])
+                     ("t2", 2 * SLOT + WIDTH + 1e-9, 3e-9, -2e-6)])
     charges = bench.edge_charges(data, SLOT, WIDTH)
     closing, opening = charges[(14, "b1", 0)]
     assert closing == pytest.approx(2e-15, rel=0.01)
     assert opening == pytest.approx(0.0, abs=1e-18)
-    closing, opening = charges[(9, "t2", 1)]
+    closing, opening = charges[(9, "t2", 0)]
     assert closing == pytest.approx(0.0, abs=1e-18)
     assert opening == pytest.approx(-6e-15, rel=0.01)
 
