@@ -315,17 +315,16 @@ ss_cold and ff_hot:
   release taken from the array itself with every island afloat (benches/model_release.sp):
   0.24, 0.19, 0.16. With the conductances read at 0 V in place of 0.2 V: 0.23, 0.24, 0.32.
 
-The model keeps the last but one. A relative tolerance of 1e-3 in the switch-charge transient
-halved its time, but moved edge charges by up to 0.6 fC and the levels at tt by 0.05 LSB, so it
-first ran at the configuration's 1e-4. In the first check with the model (run "CI 31a6728") that
-transient stopped with "timestep too small" on one ss_cold sample, and the check took 31
-minutes; with 1 ns control edges and 1e-3 it ran through on that sample in 13 s against 21 s,
-and the model-to-transistor comparison below is of that deck.
+The model keeps the last but one, with the switch-charge transient at the configuration's
+relative tolerance of 1e-4. At 1e-3 the transient took half the time, but edge charges moved by
+up to 0.6 fC at tt and 1.2 fC on an ff_hot sample, whose ramp DNL rose from 0.38 to 0.51 LSB.
+The transient's later changes are in failure note 25.
 
 `make model-levels` then compared the model with the levels bench in the converter's
-configuration (relative tolerance 1e-4) at all four corners: 0.240, 0.194, 0.273 and 0.162 LSB
-at tt, ss_cold, ss_hot and ff_hot. ss_hot misses the 0.25 LSB that marks a model fault, and
-stands in signoff/pending. There and at tt the model lies 0.13 to 0.17 LSB above the transistors
+configuration (relative tolerance 1e-4) at all four corners (run "model-levels aa79186"):
+0.240, 0.194, 0.273 and 0.162 LSB at tt, ss_cold, ss_hot and ff_hot, and 0.271 LSB at ss_hot
+again with the array deck of failure note 25 (run "model_levels ss_hot 4c775e3"). ss_hot misses
+the 0.25 LSB that marks a model fault, and stands in signoff/pending. There and at tt the model lies 0.13 to 0.17 LSB above the transistors
 on average, with 0.05 to 0.07 LSB rms about that mean, so most of the difference is an offset
 common to all levels, which moves no DNL or INL. Taking the comparator's load as its charge over
 X's swing from VREF to the level (a ramp) in place of its capacitance at balance gave 0.257,

@@ -12,7 +12,10 @@ that the floating islands' parasitics take as the stack is lifted: MIM capacitor
 schematic, which follow the MIM corner, and metal-finger capacitors drawn in the layout, which
 follow the wiring. The array with its switches and drivers is drawn in Magic, common-centroid
 with dummies, and every bench simulates its extracted netlist; the track-and-hold and the
-comparator stay schematic. The sequencer is SystemVerilog running inside ngspice.
+comparator stay schematic. The sequencer is SystemVerilog running inside ngspice. A
+real-number model of the analog blocks, whose parameters come from block simulations at each
+corner and mismatch sample, runs under the same sequencer for the linearity that the check
+cannot afford on transistors (section 10).
 
 ## 1. Block diagram
 
@@ -77,19 +80,20 @@ resistance.
 
 ## 4. Results
 
-The rows of sections 4.1 to 4.5 come from the run "CI da7fdab": `.ci/run` in a fresh clone of
-commit da7fdab with the shared lock beside it, on 2026-12-25, 1135 s on 8 cores, both
-configurations at once. hutsar_array ended SIGNOFF PASS (DRC, LVS, array_dnl and the layout
-fault), hutsar SIGNOFF OPEN with only the rows listed in signoff/pending failing. Every bench
-that holds the array simulated its extracted netlist (capacitance only); the track-and-hold and
-the comparator are schematics, and the offset bench holds no array. The model is not built.
-The fresh-clone run of `.ci/run` on commit 96ec22d with nothing beside it (run "CI 96ec22d",
-1259 s, with one more simulation running on the machine) ended the same way, lock not
-applicable, and printed the same figure for every row of both configurations.
-So did the run on commit 725bb10, a clean-up of the layout script that leaves its GDS equal
-(run "CI 725bb10", shared lock beside it, 1104 s).
-Sections 4.6 to 4.8 are runs of the schematic array from before it was drawn, not repeated on
-the extracted array in this release.
+The rows of sections 4.1 to 4.5, 4.9 and 4.10 come from the run "CI 4c775e3": `.ci/run` in a
+fresh clone of commit 4c775e3 with the shared lock beside it, on 2026-12-25, 1698 s on 8 cores,
+both configurations at once. hutsar_array ended SIGNOFF PASS (DRC, LVS, array_dnl and the
+layout fault), hutsar SIGNOFF OPEN with only the rows listed in signoff/pending failing (the
+sequencer's bench, reset test and flow, which are not built). Every bench that holds the array
+simulated its extracted netlist (capacitance only); the track-and-hold and the comparator are
+schematics, and the offset bench holds no array. The figures of the circuit rows are those of
+the earlier runs on the same circuits (runs "CI da7fdab", "CI 96ec22d" and "CI 725bb10"), but
+for offset_sigma at ss_cold, 3.068 mV against 3.067 mV after the offset bench's trials were
+shortened (benches/offset.sp). The fresh-clone run of `.ci/run` on the same commit with
+nothing beside it (run "CI 4c775e3 alone", 1974 s, with a model_levels run at ss_hot on the
+machine for most of its time) ended the same way, lock not applicable, with the same figure for
+every row of both configurations and the same faults caught. Sections 4.6 to 4.8 are runs of the
+schematic array from before it was drawn, not repeated on the extracted array in this release.
 
 ### 4.1 Converter rows
 
@@ -102,21 +106,21 @@ report and pasted here; "from" says whether the row's bench simulated the extrac
 |---|---|---|---|---|---|---|---|---|
 | converts_tt | <= 1 | LSB | 1 |  |  |  | extracted array | met |
 | code_centres | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
-| offset_sigma | <= 4 | mV | 3.05 | 3.067 | 3.285 | 3.215 | schematic | met |
+| offset_sigma | <= 4 | mV | 3.05 | 3.068 | 3.285 | 3.215 | schematic | met |
 | decision_time | <= 10 | ns | 1.032 | 1.411 | 1.794 | 1.145 | extracted array | met |
 | hold_drift | <= 6 | mV |  |  |  | 4.093 | extracted array | met |
 | level_drift | <= 6 | mV |  |  |  | 0.891 | extracted array | met |
 | power | <= 60 | uW | 36.41 |  |  |  | extracted array | met |
-| model_dnl | <= 0.5 | LSB |  |  |  |  | not measured | pending |
-| model_inl | <= 0.75 | LSB |  |  |  |  | not measured | pending |
-| agreement | <= 1 | LSB |  |  |  |  | not measured | pending |
+| model_dnl | <= 0.5 | LSB | 0.3744 | 0.3706 | 0.3725 | 0.389 | extracted array | met |
+| model_inl | <= 0.75 | LSB | 0.4914 | 0.4914 | 0.4451 | 0.4494 | extracted array | met |
+| agreement | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
 | sequencer_bench | <= 0 |  |  |  |  |  | not measured | pending |
 | sequencer_reset | <= 0 |  |  |  |  |  | not measured | pending |
 | flow_violations | <= 0 |  |  |  |  |  | not measured | pending |
 | flow_setup_slack | >= 0 | ns |  |  |  |  | not measured | pending |
 | flow_hold_slack | >= 0 | ns |  |  |  |  | not measured | pending |
 | flow_derate | >= 5 | % |  |  |  |  | not measured | pending |
-| model_inl_stretch | <= 0.5 | LSB |  |  |  |  | not measured | not measured (stretch, printed only) |
+| model_inl_stretch | <= 0.5 | LSB | 0.4914 | 0.4914 | 0.4451 | 0.4494 | extracted array | met (stretch, printed only) |
 | fast_convert | <= 1 | LSB | 1 |  |  |  | extracted array | met (stretch, printed only) |
 | all_ones_levels | <= 3.125 | mV | 2.151 |  |  |  | extracted array | met |
 | track_settling | <= 1 | mV | 0.0308 | 0.5811 | 0.1825 | 0.09961 | extracted array | met |
@@ -137,7 +141,7 @@ of its own through the real sequencer with forced decisions, and reads X at the 
 that forms the transition's trial stack. The comparator loads X with its other input held at the
 transition for the whole conversion. The post script tools/measure.py gives DNL over codes 1 to
 62 and INL against the line through the first and last transitions; absolute INL is against the
-ideal transitions at m LSB. The tt, ss_cold and ff_hot rows come from the run "CI da7fdab"
+ideal transitions at m LSB. The tt, ss_cold and ff_hot rows come from the run "CI 4c775e3"
 (extracted array, relative tolerance 1e-3). ss_hot is not a corner of the array's configuration;
 its row comes from the run "levels ss_hot 96ec22d": the same bench on the extracted array through
 the converter's configuration (relative tolerance 1e-4), by `signoff sim`, 2026-12-25.
@@ -280,14 +284,57 @@ bug; `signoff run` applies it to a copy of the project and checks that a passing
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | compensation_wrong_step | hutsar | X's largest compensation capacitor labelled to step node S2 in place of S1 in the schematic, which the layout follows | row all_ones_levels (array bench, tt, extracted array): 96.5 mV against 3.125 mV, with trial levels 2 to 6 about 96 mV high |
-| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array); on a copy at tt without mismatch (`signoff sim`, 2026-12-25) the model gave DNL 2.02 LSB, INL 2.45 LSB and 8 missing codes |
+| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array): 1.89 to 2.23 LSB over all 64 runs against 0.5 LSB |
 | layout_wrong_island | hutsar_array | every pair's top-plate down-wire named after the unit of its column's lower pair, so that six units' upper pairs join their mirror unit's top plate | LVS of hutsar_array |
 
-In the run "CI da7fdab" both faults checks passed (135 s and 3 s). The figure of the first comes
-from the array bench at tt on a copy of the project with the patch applied (`signoff sim`,
-2026-12-25, extracted array). The other two faults of the specification (one more in a circuit
-that moves a figure of the model, one in the logic) are not built yet and stand in
-signoff/pending.
+In the run "CI 4c775e3" the three faults checks passed (the converter's two in 454 s together,
+the layout's in 3 s), with the figures above from the faulty copies. The fault in the logic that
+the specification asks for is not built yet and stands in signoff/pending.
+
+### 4.10 Model
+
+The model rows at every corner, each the worst of 16 fixed-seed mismatch samples, with the
+model's parameters from its block decks at that corner and sample (section 10), and the codes of
+the agree bench, which converts the five acceptance inputs on transistors (extracted array) and in
+the model from its own parameters, without mismatch.
+
+| corner | model DNL (LSB) | model INL (LSB) | transistor codes | model codes |
+|---|---|---|---|---|
+| tt | 0.374 | 0.491 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ss_cold | 0.371 | 0.491 | 2 16 32 47 61 | 2 16 32 47 61 |
+| ss_hot | 0.373 | 0.445 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ff_hot | 0.389 | 0.449 | 2 16 32 48 62 | 2 16 32 47 62 |
+
+The model's DNL and INL lie within the rows' 0.5 and 0.75 LSB everywhere, and its INL within
+the stretch row's 0.5 LSB. In the model the five inputs convert to their own codes at tt, ss_cold
+and ss_hot, and at ff_hot the code-61 input reads 62. On transistors the code-61 input reads 62
+at three corners and the code-47 input 48 at ff_hot (section 4.4). No code differs by more than
+1 LSB between the two. One ss_cold sample's array deck stopped on its time step and ran again with the
+trapezoidal rule (failure note 25).
+
+The model's 63 forced levels were compared with the levels bench's on transistors (extracted
+array, relative tolerance 1e-4), each from its own parameters at the same corner without
+mismatch, by `make model-levels` on the tree of commit aa79186 (run "model-levels aa79186",
+2026-12-25, about 30 minutes a corner on 4 cores). The largest differences, model less
+transistors:
+
+| corner | largest difference (LSB) | at transition | mean difference (LSB) | rms about the mean (LSB) |
+|---|---|---|---|---|
+| tt | 0.240 | 23 | +0.128 | 0.071 |
+| ss_cold | 0.194 | 17 | +0.081 | 0.067 |
+| ss_hot | 0.273 | 31 | +0.165 | 0.052 |
+| ff_hot | 0.162 | 32 | +0.022 | 0.085 |
+
+ss_hot misses the 0.25 LSB beyond which a difference is a model fault to mend, and stands in
+signoff/pending; most of it is an offset common to all levels, which moves no DNL or INL
+(failure note 23). Commit 4c775e3 then changed the array deck (edge charges at 0 V only, 1 ns
+edges, failure note 25). Against the same transistor levels, the model's levels with those
+changes gave largest differences of 0.243, 0.186, 0.273 and 0.155 LSB (model bench's
+characterisation alone by `signoff sim`, without mismatch, 2026-12-25, with a largest step of
+5 ns in the array deck's transient where 4c775e3 has 1 ns, which moved no level by more than
+0.005 LSB). On 4c775e3 the bench model_levels ran again at ss_hot alone (run "model_levels
+ss_hot 4c775e3", `signoff sim`, 2026-12-25): 0.271 LSB at transition 31, a mean of +0.161 and
+0.051 LSB rms about it. The other three corners were not run again on 4c775e3.
 
 ## 5. Array linearity
 
@@ -383,7 +430,7 @@ track runs only between the stubs that it joins. The floating islands' tracks li
 order, so that a track's neighbours are nodes that its switches join to it.
 
 The block is 375.8 um by 265.3 um, 99,704 um2 (signoff's figure hutsar_array.area_um2). In the
-run "CI da7fdab" the kit's KLayout DRC deck found no error in it and LVS (Magic and netgen,
+run "CI 4c775e3" the kit's KLayout DRC deck found no error in it and LVS (Magic and netgen,
 through signoff) matched it to the schematic.
 The islands' wiring, as estimated in the schematic before the array was drawn and as extracted
 (capacitance only, build/extracted/hutsar_array.spice of this release, by tools/island_table.py)
@@ -418,27 +465,32 @@ in the bus and the down-wires; the compensation was refitted on these figures (s
 
 ## 7. Run time
 
-The run "CI da7fdab" took 1135 s (18.9 minutes) on 8 cores, build and tests included. The
-converter's configuration ran on 5 cores (its rows took 875 s and its planted fault 135 s); the
-array's three levels runs, one core each, took 1113 s and set the end. The core time of each
+The run "CI 4c775e3" took 1698 s (28.3 minutes) on 8 cores, build and tests included. The
+converter's configuration ran 6 processes (its rows took 1215 s and its two planted faults 454 s
+after them), the array's 3, one more than the cores, since the converter's runs outlast the
+array's; the array's three levels runs took about 21.5 minutes each. The core time of each
 bench, as `make check` prints it:
 
 | configuration | bench | runs | core-minutes | minutes a run |
 |---|---|---|---|---|
-| hutsar | convert | 4 | 18.5 | 4.62 |
-| hutsar | fast | 1 | 4.4 | 4.45 |
-| hutsar | offset | 192 | 22.8 | 0.12 |
-| hutsar | decision | 4 | 15.8 | 3.94 |
-| hutsar | drift | 4 | 6.5 | 1.62 |
-| hutsar | array | 1 | 2.5 | 2.47 |
-| hutsar_array | levels | 3 | 54.1 | 18.03 |
-| all | | 209 | 124.6 | |
+| hutsar | agree | 4 | 26.1 | 6.52 |
+| hutsar | array | 1 | 3.1 | 3.09 |
+| hutsar | convert | 4 | 21.0 | 5.26 |
+| hutsar | decision | 4 | 17.5 | 4.37 |
+| hutsar | drift | 4 | 7.4 | 1.85 |
+| hutsar | fast | 1 | 5.7 | 5.72 |
+| hutsar | model | 64 | 23.3 | 0.36 |
+| hutsar | offset | 192 | 12.3 | 0.06 |
+| hutsar_array | levels | 3 | 64.5 | 21.49 |
+| all | | 277 | 180.9 | |
 
-No bench took longer on the extracted array than on the schematic array in the run "CI
-0699ceb" (1312 s, 153.2 core-minutes); the levels bench's 1 ns largest step (failure note 21)
-costs it about 10 %. The check first took 30 minutes; a largest time step of 0.5 ns in the
-conversion and drift benches and the KLU solver brought it down, and a looser truncation
-tolerance and more processes than cores were tried and dropped (failure note 19).
+The model bench and the agree bench are the check's newest costs. The offset bench's trials were
+shortened from 72 to 30 ns of transient, which halved its time and left its figures (section 4).
+The first check with the model (run "CI 31a6728") took 1860 s, 31 minutes, and failed on one
+ss_cold sample of the model bench (failure note 25). The check first took 30 minutes before the
+model; a largest time step of 0.5 ns in the conversion and drift benches and the KLU solver
+brought it down, and a looser truncation tolerance and far more processes than cores were tried
+and dropped (failure note 19).
 
 ## 8. Layout rule exception
 
@@ -461,7 +513,7 @@ The project's folders hold the following.
 | benches/ | ngspice decks; crossings.toml, the configuration of the crossing runs |
 | model/ | the real-number model and its testbench (hutsar_model.sv, hutsar_model_tb.sv), the model bench (model_bench.py), the array's levels from the model for the sizing (array_levels.py), and the minimax sizing of the compensation (fit_compensation.py) |
 | tools/ | measurement code (measure.py: DNL, INL and code errors from transcripts), bench_times.py, results_table.py, levels_table.py and island_table.py (the tables above), layout_png.py (the layout's picture) |
-| tests/ | tests of the measurement code and of the charge model; their inputs in tests/cases/, with the scripts that wrote the levels transcripts and the variants of the convert transcript; the planted faults in tests/faults/ |
+| tests/ | tests of the measurement code, of the model bench's arithmetic and of the model's levels; their inputs in tests/cases/, with the scripts that wrote the levels transcripts and the variants of the convert transcript; the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the converter and of the array, the copies of the locked limits, and the pending list |
 | doc/ | design review table, design failure notes, and the layout's picture (written by tools/layout_png.py) |
 
@@ -486,7 +538,7 @@ runs four decks and writes the parameter file in the run's folder.
 
 | deck | block | gives |
 |---|---|---|
-| benches/model_array.sp | array, every island held by a source | capacitance matrix (19 AC runs at 1 MHz, islands at 0.2 V), open-switch conductances, and the charge of each switch edge at 0 V and at VREF (a transient of eight sets of switches, each node on one switch of its set) |
+| benches/model_array.sp | array, every island held by a source | the charge of each switch edge, from a transient of four sets of switches at 0 V (each node on one switch of its set), then the capacitance matrix and the open-switch conductances from 19 AC runs at 1 MHz with the islands at 0.2 V |
 | benches/model_release.sp | array, islands afloat | the charge on each island after the reset opens, which the chain nodes of a few fF cannot take as a held node would (failure note 23) |
 | benches/model_comp.sp | comparator | offset by bisection at 12.5, 500 and 787.5 mV, and the input capacitance at INN at 12.5, 400 and 787.5 mV |
 | benches/model_th.sp | track-and-hold | pedestal at 0, 0.4 and 0.8 V |
@@ -495,4 +547,6 @@ The model bench then converts a ramp from -1 to 65 LSB at 16 points per LSB and 
 linearity through tools/measure.py (rows model_dnl, model_inl and model_inl_stretch, 16 samples
 at every corner). The agree bench converts the five acceptance inputs on transistors (the
 convert deck) and in the model from its own parameters, and prints the largest code difference
-(row agreement). A model run takes about 25 s, 21 of them in the block decks.
+(row agreement). A model run took 22 s on average in the run "CI 4c775e3". Where the array
+deck's transient stops on its time step, as Gear integration does now and then at ss_cold, the
+bench runs the deck again with the trapezoidal rule (failure note 25).
