@@ -25,12 +25,15 @@ DRIVEN  = ["VREF"] + [f"S{w}" for w in range(1, 7)]
 # none without parasitics, so every island gets this much to ground (fF).
 TRACE_FF = 1e-3
 
-# Ideal comparator and hold, and no leakage. The model still asks for a thermal voltage,
-# which only the leakage would use.
-THERMAL_V       = 0.0259
+# The points at which the parameter file gives the comparator's offset and load and the
+# track-and-hold's pedestal; the model bench's decks read them there.
 OFFSET_LEVELS   = [0.0125, 0.5, 0.7875]
 LOAD_LEVELS     = [0.0125, 0.4, 0.7875]
 PEDESTAL_INPUTS = [0.0, 0.4, 0.8]
+
+# Ideal comparator and hold, and no leakage. The model still asks for a thermal voltage,
+# which only the leakage would use.
+THERMAL_V       = 0.0259
 
 
 class ModelError(Exception):
@@ -91,18 +94,23 @@ def parameters(unit_ff, parasitic_ff=None, compensation=None, coupling=None, vre
 
 # ---- Model run -----------------------------------------------------------------------------
 
-def run(parameter_text, vref=measure.VREF):
-    """The program's levels transcript for a parameter file's text."""
+def run_program(parameters, mode, out, *extra, vref=measure.VREF):
+    """The program's transcript in one mode (ramp, inputs or levels) for a parameter file."""
     if not PROGRAM.is_file():
         raise ModelError(f"{PROGRAM} is not built; run make model")
+    result = subprocess.run([str(PROGRAM), f"+params={parameters}", f"+mode={mode}", f"+out={out}",
+                             f"+vref={vref!r}", *extra], capture_output=True, text=True)
+    if result.returncode != 0 or not Path(out).is_file():
+        raise ModelError(f"model run ({mode}) failed: {(result.stdout + result.stderr).strip()}")
+    return Path(out).read_text()
+
+
+def run(parameter_text, vref=measure.VREF):
+    """The program's levels transcript for a parameter file's text."""
     with tempfile.TemporaryDirectory(prefix="array_levels_") as folder:
         params, out = Path(folder) / "array.params", Path(folder) / "levels.txt"
         params.write_text(parameter_text)
-        result = subprocess.run([str(PROGRAM), f"+params={params}", "+mode=levels", f"+out={out}",
-                                 f"+vref={vref!r}"], capture_output=True, text=True, cwd=folder)
-        if result.returncode != 0 or not out.is_file():
-            raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()}")
-        return out.read_text()
+        return run_program(params, "levels", out, vref=vref)
 
 
 def levels(unit_ff, parasitic_ff=None, compensation=None, coupling=None, vref=measure.VREF):

@@ -14,11 +14,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "model")]
 
 import measure                                   # noqa: E402
-
-MODEL = ROOT / "build" / "model" / "hutsar_model"
+from array_levels import (LOAD_LEVELS, OFFSET_LEVELS, PEDESTAL_INPUTS,   # noqa: E402
+                          ModelError, run_program)
 
 ISLANDS = ["x"] + [f"t{u}" for u in range(1, 8)] + [f"b{u}" for u in range(1, 7)] \
     + [f"n{i}" for i in range(1, 6)]
@@ -58,12 +58,6 @@ SETS = {
 # A conductance under this is left out of the leakage, which it could not move by a microvolt
 # in a conversion.
 LEAKAGE_FLOOR_S = 1e-15
-
-# ---- Comparator and track-and-hold decks ------------------------------------------------------
-
-OFFSET_LEVELS   = [0.0125, 0.5, 0.7875]
-LOAD_LEVELS     = [0.0125, 0.4, 0.7875]
-PEDESTAL_INPUTS = [0.0, 0.4, 0.8]
 
 
 class BenchError(Exception):
@@ -249,18 +243,6 @@ def write_parameters(path):
     path.write_text("\n".join(lines) + "\n")
 
 
-# ---- Model runs ---------------------------------------------------------------------------------
-
-def run_model(parameters, mode, out, *extra):
-    if not MODEL.is_file():
-        raise BenchError(f"{MODEL} is not built; run make")
-    result = subprocess.run([str(MODEL), f"+params={parameters}", f"+mode={mode}", f"+out={out}",
-                             f"+vref={measure.VREF}", *extra], capture_output=True, text=True)
-    if result.returncode != 0 or not out.is_file():
-        raise BenchError(f"model run ({mode}) failed: {(result.stdout + result.stderr).strip()}")
-    return out.read_text()
-
-
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("ramp", "agree", "levels"):
         raise BenchError("usage: model_bench.py ramp|agree|levels")
@@ -269,21 +251,21 @@ def main(argv):
     write_parameters(parameters)
 
     if argv[1] == "ramp":
-        inputs, codes = measure.read_ramp(run_model(parameters, "ramp", folder / "ramp.txt"))
+        inputs, codes = measure.read_ramp(run_program(parameters, "ramp", folder / "ramp.txt"))
         result = measure.ramp_linearity(inputs, codes)
         for name, value in measure.linearity_figures(result):
             print(measure.format_figure(name, value))
     elif argv[1] == "agree":
         inputs, transistor = measure.read_conversions(simulate("benches/convert.sp", "convert"))
         (folder / "inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
-        _, model = measure.read_conversions(run_model(parameters, "inputs", folder / "codes.txt",
-                                                      f"+inputs={folder / 'inputs.txt'}"))
+        _, model = measure.read_conversions(run_program(parameters, "inputs", folder / "codes.txt",
+                                                        f"+inputs={folder / 'inputs.txt'}"))
         for index, (value, ours) in enumerate(zip(transistor, model), 1):
             print(measure.format_figure(f"transistor_code{index}", value))
             print(measure.format_figure(f"model_code{index}", ours))
         print(measure.format_figure("code_diff_lsb", measure.code_error(transistor, model)))
     else:
-        model = measure.read_levels(run_model(parameters, "levels", folder / "levels.txt"))
+        model = measure.read_levels(run_program(parameters, "levels", folder / "levels.txt"))
         transistor = measure.read_levels(simulate("benches/levels.sp", "levels"))
         for index, (value, ours) in enumerate(zip(transistor, model), 1):
             print(measure.format_figure(f"transistor_level{index}_mv", value * 1000))
@@ -297,6 +279,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         sys.exit(1)
