@@ -18,14 +18,13 @@ MODEL_SRC := rtl/hutsar_seq.sv model/hutsar_model.sv model/hutsar_model_tb.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The array's three levels runs are the longest single runs of the check, so they get a core
-# each and the converter's configuration shares out the rest, with one process more than the
-# cores left: the converter's runs outlast the array's by some ten minutes, in which the
-# array's cores would idle. Far more processes than cores made every run slower than its
-# share: with 11 on 8 cores a convert run took 18 minutes against 11 (failure note 19).
+# Both configurations run at once. The array's three levels runs each get a core where there
+# are eight, and the converter's configuration takes the rest, one process a core: a run's core
+# time is read from its wall time, which every process beyond the cores stretches (failure
+# note 19). On a smaller machine the array's runs share fewer cores.
 CORES          := $(shell nproc)
-ARRAY_JOBS     := 3
-CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) + 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+ARRAY_JOBS     := $(shell if [ $(CORES) -ge 8 ]; then echo 3; elif [ $(CORES) -ge 4 ]; then echo 2; else echo 1; fi)
+CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 .PHONY: all netlists layout layout-png seq model convert test levels model-levels crossings mismatch transitions check clean
 
@@ -96,8 +95,12 @@ $(PACKAGES): | $(BUILD)
 
 # ---- Use -------------------------------------------------------------------------------------
 
+# signoff's summary line holds some forty figures; the table after it gives each input's code
+# against the code that it should read, and the power.
 convert: all $(PACKAGES)
-	signoff sim signoff/hutsar.toml convert --corner tt
+	signoff sim signoff/hutsar.toml convert --corner tt --out $(BUILD)/convert
+	@echo "== five acceptance inputs at tt (schematic comparator and track-and-hold, extracted array)"
+	@python3 tools/convert_table.py $(BUILD)/convert/spec/convert/tt/run.log
 
 test: $(MODEL) $(PACKAGES)
 	python3 -m pytest -q -p no:cacheprovider tests

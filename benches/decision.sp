@@ -65,11 +65,22 @@ Xarray   vref x ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ct
 + hutsar_array
 
 * ---- Held input ----------------------------------------------------------------------------
-* The held input is a hold-sized kit capacitor. It first sits 30 mV on the side opposite to
-* the coming decision, for a presetting strobe, and steps to the trial value at 80 ns. Its
-* 200 ohm source settles that step to far below 1 uV by the measured strobe.
+* The held input is a hold-sized kit capacitor behind 200 ohm. It first sits 30 mV on the side
+* opposite to the coming decision, for a presetting strobe, and steps to the trial value at
+* 80 ns. The comparator's enable and the presetting decision move X through the input pairs'
+* capacitance, so the bench's input generator adds X's move to the trial value from 80 ns and
+* holds it from 128 ns, just before the measured strobe. This sets the 1 mV overdrive in the
+* same run, where reading X in a first run doubled the transient. Its sense, switch and hold
+* capacitor are ideal parts of the bench's generator, ahead of the 200 ohm source resistance.
 .param preset = 0
-Vinp     inp_src   0         pwl(0 {level + preset} 80n {level + preset} 80.2n {level + overdrive})
+Vtrial   trial     0         pwl(0 {level + preset} 80n {level + preset} 80.2n {level + overdrive})
+Vgate    gate      0         pwl(0 0 80n 0 80.2n 1)
+Vsample  sample    0         pwl(0 1 128n 1 128.1n 0)
+Esense   sense     0         x         0         1
+Shold    sense     held      sample    0         hold
+.model hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
+Chold    held      0         1p
+Binp     inp_src   0         v = v(trial) + v(gate)*(v(held) - {level})
 Rinp     inp_src   inp       200
 XCinp    inp       0         cap_cmim w=51.6u l=51.6u m=1
 
@@ -93,35 +104,19 @@ XCq      q         0         cparasitic C=5f
 
 .control
 set num_threads=1
-save v(strobe) v(q) v(x) i(vcomp)
+save v(strobe) v(q) v(x) v(inp) i(vcomp)
 let half = supply/2
 set half = $&half
 set worst = 0
+set step = 0
 
 * ---- Levels and signs ----------------------------------------------------------------------
-* The comparator's enable and the presetting decision move X through the input pairs'
-* capacitance, so for each level and sign a first run without the measured strobe reads X
-* just before it, and the overdrive is set about that value.
-set step = 0
 foreach level 0.0125 0.3 0.5 0.6 0.7875
   foreach sign 1 -1
     let preset = 0 - 30m*($sign)
     alterparam level = $level
     alterparam preset = $&preset
-    alterparam overdrive = 0
-    reset
-    tran 0.1n 128n
-    let pedestal = v(x)[length(v(x)) - 1] - $level
-    set pedestal = $&pedestal
-    let pedestal_mv = abs(pedestal)*1000
-    if pedestal_mv > $step
-      set step = $&pedestal_mv
-    end
-    destroy all
-
-    let overdrive = $pedestal + $sign*1m
-    alterparam level = $level
-    alterparam preset = $&preset
+    let overdrive = $sign*1m
     alterparam overdrive = $&overdrive
     reset
 
@@ -131,6 +126,21 @@ foreach level 0.0125 0.3 0.5 0.6 0.7875
     else
       tran 0.1n 140n
     end
+
+    * X before the measured strobe
+    meas tran x_read find v(x) at=128n
+    meas tran x_before find v(x) at=129n
+    meas tran x_strobe find v(x) at=130n
+    meas tran inp_strobe find v(inp) at=130n
+    let pedestal_mv = (x_read - $level)*1000
+    let drift_uv = (x_strobe - x_before)*1e6
+    let applied_mv = (inp_strobe - x_strobe)*1000
+    if abs(pedestal_mv) > $step
+      let step = abs(pedestal_mv)
+      set step = $&step
+    end
+
+    * Decision
     meas tran strobe_rise when v(strobe)=$half rise=2
     if $sign > 0
       meas tran q_cross when v(q)=$half rise=1 td=129n
@@ -141,6 +151,7 @@ foreach level 0.0125 0.3 0.5 0.6 0.7875
     if delay > $worst
       set worst = $&delay
     end
+    echo "case $level V, sign $sign: pedestal $&pedestal_mv mV, drift $&drift_uv uV in 1 ns, overdrive $&applied_mv mV, delay $&delay ns"
 
     * Comparator power at 1 MS/s: idle current before the strobe, and the charge of one
     * decision and its reset above idle, six decisions a conversion.

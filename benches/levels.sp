@@ -9,19 +9,20 @@ Hutsar array trial levels of the 63 code transitions, forced decisions
 
 .param tclk = 62.5n
 .param lsb = {vref/64}
-.param transition = 1
+.param code = 1
 .param lowest = 1
 .param highest = 63
 
 * ---- Forced decisions ----------------------------------------------------------------------
-* Trial i keeps bit 5-i of the transition, so the trial whose unit is the transition's lowest
-* set bit forms the transition's level at X.
-.param b5 = {floor(transition/32)}
-.param b4 = {floor(transition/16) - 2*floor(transition/32)}
-.param b3 = {floor(transition/8) - 2*floor(transition/16)}
-.param b2 = {floor(transition/4) - 2*floor(transition/8)}
-.param b1 = {floor(transition/2) - 2*floor(transition/4)}
-.param b0 = {transition - 2*floor(transition/2)}
+* Trial i keeps bit 5-i of the odd code, so the last trial forms the code's own transition and
+* the trial of the lowest set bit of the even code below it forms that one's: the two
+* conversions share every decision up to it.
+.param b5 = {floor(code/32)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b0 = {code - 2*floor(code/2)}
 
 * ---- Supplies and reference ----------------------------------------------------------------
 * The supply rises exponentially, with no corner at which a cold start can stall (failure
@@ -46,9 +47,10 @@ Vcmp     cmp_src  0        pwl(0 0
 Rcmp     cmp_src  cmp      1k
 
 * ---- Held input ----------------------------------------------------------------------------
-* The comparator's other input sits at the transition for the whole conversion, since X's
-* charge is set at the precharge with that input already applied.
-Vinp     inp_src  0        {transition*lsb}
+* The comparator's other input sits at the centre of the code between the two transitions for
+* the whole conversion, as in a real conversion of that input, since X's charge is set at the
+* precharge with that input already applied.
+Vinp     inp_src  0        {(code - 0.5)*lsb}
 Rinp     inp_src  inp      5k
 XCinp    inp      0        cap_cmim w=51.6u l=51.6u m=1
 
@@ -81,33 +83,46 @@ Aout [den dstrobe dctl29 dctl28 dctl27 dctl26 dctl25 dctl24 dctl23 dctl22 dctl21
 set num_threads=1
 save v(x)
 
-* ---- One forced conversion per transition --------------------------------------------------
+* ---- One forced conversion per odd code ----------------------------------------------------
 * Each run starts cold (uic) with the supplies ramping up inside the reset cycle, which costs
-* less than an operating point of the whole array and latch.
-let transition = lowest
-while transition le highest
-  alterparam transition = $&transition
+* less than an operating point of the whole array and latch. A run reads the transition of
+* its odd code at the last trial and that of the even code below it at the trial of its lowest
+* set bit, so 32 conversions form all 63 levels.
+let done = 0
+let code = 2*floor(lowest/2) + 1
+while code le highest + 1
+  alterparam code = $&code
   reset
 
-  * The trial that forms the level is the one of the lowest set bit.
+  let even = code - 1
   let trial = 5
-  let rest = transition
-  while rest - 2*floor(rest/2) = 0
+  let rest = even
+  while (rest > 0) & (rest - 2*floor(rest/2) = 0)
     let trial = trial - 1
     let rest = rest/2
   end
-  let at = (6 + 2*trial)*tclk - 1n
-  let stop = at + 1n
+  let at_even = (6 + 2*trial)*tclk - 1n
+  let at_odd = 16*tclk - 1n
+  let stop = at_odd + 1n
   * The largest step is 1 ns: with 2 ns, single conversions of the extracted array at ss_cold
   * stopped with "timestep too small" (failure note 21).
   tran 2n $&stop 0 1n uic
-  meas tran level find v(x) at=$&at
-  let level_mv = level*1000
-  echo "level{$&transition}_mv = $&level_mv"
+
+  if (even ge lowest) & (even ge 1)
+    meas tran level find v(x) at=$&at_even
+    let level_mv = level*1000
+    echo "level{$&even}_mv = $&level_mv"
+    let done = done + 1
+  end
+  if code le highest
+    meas tran level find v(x) at=$&at_odd
+    let level_mv = level*1000
+    echo "level{$&code}_mv = $&level_mv"
+    let done = done + 1
+  end
   destroy all
-  let transition = transition + 1
+  let code = code + 2
 end
-let done = highest - lowest + 1
 echo "levels_done = $&done"
 .endc
 .end

@@ -9,13 +9,13 @@ Hutsar comparator input offset, preamplifier gain and input charge at one level
 * The supply is decoupled on chip. Without XCdec the gear integrator stalled at the strobe
 * edge on one tt mismatch sample ("timestep too small" on vdd).
 * EN is high from the operating point on, so the preamplifier has settled before the one
-* strobe of a trial and each trial costs about 30 ns of transient.
+* strobe of a trial and each trial costs 18 ns of transient.
 Vsupply  vdd_src   0         {vdd}
 Rsupply  vdd_src   vdd       0.5
 XCdec    vdd       0         cap_cmim w=50u l=50u m=1
 Ven      en_src    0         {vdd}
 Ren      en_src    en        100
-Vstrobe  st_src    0         pulse(0 {vdd} 20n 0.2n 0.2n 62.3n 125n)
+Vstrobe  st_src    0         pulse(0 {vdd} 8n 0.2n 0.2n 62.3n 125n)
 Rstrobe  st_src    strobe    100
 
 * ---- Inputs --------------------------------------------------------------------------------
@@ -40,7 +40,7 @@ Cq       q         0         5f
 
 .csparam supply = {vdd}
 .csparam level = {vcm}
-.tran 0.2n 30n
+.tran 0.2n 18n
 
 .control
 set num_threads=1
@@ -49,7 +49,8 @@ save v(q) i(vsupply)
 * Plots and their vectors go with each destroy, so whatever outlives a run is kept in shell
 * variables. Each decision is Q at the end of the run, 10 ns after the strobe rises. Against runs
 * of 72 ns at 0.1 ns steps, the offset sigma at ss_hot and ff_hot (16 samples, three levels)
-* moved by at most 0.001 mV, in half the time.
+* moved by at most 0.001 mV, in half the time. Moving the strobe from 20 ns to 8 ns left every
+* offset of 96 runs at tt and ff_hot equal to the printed digit.
 let half = supply/2
 set half = $&half
 set level = $&level
@@ -64,7 +65,7 @@ set decision_high = $&decision
 
 * Idle current is read from the transient before the strobe, because the operating point
 * leaves the SR latch at its metastable point.
-meas tran idle avg i(vsupply) from=10n to=19n
+meas tran idle avg i(vsupply) from=3n to=7.5n
 let preamp_uw = -idle*$half*2e6
 echo "preamp_uw = $&preamp_uw"
 destroy all
@@ -118,8 +119,9 @@ destroy all
 * ---- Charge on INN -------------------------------------------------------------------------
 * INN is ramped with INP at the level and STROBE low, and the charge drawn through Vsense is
 * read as a mean capacitance: once over the whole input range and once over 20 mV about the
-* level, where the pairs are near balance.
+* level, where the pairs are near balance. The strobe's pulse is held low for these runs.
 alter vtrial dc = 0
+alter @vstrobe[pulse] = [ 0 0 8n 0.2n 0.2n 62.3n 125n ]
 save i(vsense)
 let begin = 0.0125 - $level
 let end = 0.7875 - $level

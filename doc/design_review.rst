@@ -220,3 +220,57 @@ circuit. Its four findings follow.
        grounded, so they move no charge that is kept.
      - array bench node figures; levels bench
      - Recorded.
+
+5. Review of the check's run time and the comparator's range
+============================================================
+
+The check of release ac835a6 was run again in a fresh clone on a second machine of the same kind
+and its results read against the README. Its findings, the failing case of each, and the run
+that now covers it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - severity
+     - failing case and fix
+     - test or run
+     - status
+   * - 22
+     - blocking
+     - The levels runs were stopped by their 30-minute time-out after 40 of 63 transitions, so
+       hutsar_array ended SIGNOFF FAIL (run "CI ac835a6", every bench 1.6 to 2.5 times slower
+       than in run "CI 4c775e3"). The levels bench now forms two transitions a conversion
+       (design failure 26), and every bench's time-out is at least twice its longest run there.
+     - levels bench in the check; signoff/hutsar.toml and signoff/hutsar_array.toml
+     - STATUS_22
+   * - 23
+     - serious
+     - The check cost 180.9 core-minutes on the faster machine and 318.3 with the levels runs
+       cut short on the slower one, more than a 2-core machine can run in two hours. The
+       decision bench sets its overdrive in the same run in place of a first run a case, the
+       offset bench strobes at 8 ns in place of 20 ns, and the levels bench runs 32 conversions
+       in place of 63. Both configurations run one process a core.
+     - core time of each bench, printed by `make check`
+     - STATUS_23
+   * - 24
+     - serious
+     - Offset sigma 4.22 mV at ff devices, 125 C and 1.08 V with the input at 787.5 mV, over
+       the 4 mV of the offset row. The latch's input pair is 16 um2 and its cross-coupled pairs
+       2 um2 (design failure 27). The case is the row crossing_offset.
+     - offset bench, rows offset_sigma and crossing_offset; offset and decision benches at the
+       six crossings
+     - STATUS_24
+   * - 25
+     - minor
+     - ``expected_code`` in tools/measure.py took VREF apart from the LSB that its siblings
+       form through ``check_vref``. It now forms its LSB the same way, and refuses a bad VREF.
+     - test ``test_expected_code_refuses_bad_vref``
+     - Fixed; the tests pass in the check.
+   * - 26
+     - minor
+     - `make convert` ended with signoff's one-line summary of some forty figures. It now ends
+       with a table of each input, its code, the code it should read, and the power.
+     - tests in tests/test_convert_table.py; `make convert`
+     - STATUS_26

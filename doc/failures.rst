@@ -353,3 +353,51 @@ transient stops on its time step, and fails if that stops too; all 16 ss_cold sa
 through, one of them on the second run. The deck keeps 1 ns edges and a 1 ns largest step, and
 reads the edge charges at 0 V only: at VREF as well they moved the model's largest difference
 from the transistor levels by at most 0.008 LSB, at twice the time.
+
+26. The check ran past the levels bench's time-out on a slower machine
+=======================================================================
+
+On a machine of the same kind that ran every bench 1.2 to 2.5 times slower than the one of
+run "CI 4c775e3", `.ci/run` on a fresh clone of ac835a6 (run "CI ac835a6", 3198 s) ended with
+hutsar_array SIGNOFF FAIL: the three levels runs were each stopped by their 30-minute
+time-out after 40 of the 63 transitions, and array_dnl had no value. Each transition was formed
+in a conversion of its own from a cold start, 894 clocks in all, and the time-out was only 1.4
+times the run of 21.5 minutes on the faster machine. The decision bench took 9.8 minutes a
+corner there, most of it in twenty operating points of the extracted array.
+
+The levels bench now forms two transitions in each conversion: the odd code's at the last
+trial and the even code's below it at the trial of its lowest set bit, since the two share
+every decision up to that trial. The held input sits at the centre of the code between them.
+The 32 conversions take 512 clocks. At tt the 63 levels moved by at most 0.006 LSB (0.08 mV,
+0.004 LSB rms) from those of the old bench, and the run took 19.9 minutes against 34.3 minutes
+beside it on the same machine. Every bench's time-out is now at least twice its longest run in
+a check on the slower machine.
+
+27. Offset sigma 4.22 mV at ff devices, 125 C and 1.08 V
+========================================================
+
+The crossing of note 20 gave 4.22 mV again (16 seeds, input at 787.5 mV), with the
+preamplifier's gain at 3.5 there, because its NMOS pair sits 0.13 to 0.16 V from triode at the
+top of the range on a 1.08 V supply. Runs on copies of the design with the kit's mismatch
+switched off device by device (its mm_ok instance parameter) put about 2.4 mV on the
+preamplifier and 2.5 mV on the latch, most of the latch's share on its cross-coupled pairs.
+Larger devices alone did not follow: with the input pair at 16 um2 and the cross-coupled devices
+at 4 um2 (4 um by 1 um) the crossing gave 4.19 mV, at 16 and 8 um2 4.40 mV, and at 32 and 4 um2
+4.45 mV, each sample moving little from its value in the landed design. Capacitance on the
+preamplifier's outputs, where the strobe kicks the latch's input gates, did help: 200 fF more on
+each output gave 3.49 mV, and the latch's input pair at 64 um2 3.27 mV.
+
+That 64 um2 pair was carried through the corners (3.27 mV at the crossing, at most 2.98 mV at
+the four corners) and then failed the decision bench at ss_cold: at 0.6 V, 48 ns after the held
+input stepped from 30 mV on one side to 1 mV on the other, the preamplifier's output still read
++7.1 mV where it should reach about -6 mV, so the comparator decided the old way. Its output
+settles through the 82 kohm loads, and the larger gates slowed it from a time constant of 5.6 ns
+to 11 ns. At that point the landed design left about 4 mV of the old decision, a 48 um2 pair
+about 10 mV and the 64 um2 pair 13 mV. A larger latch is therefore bounded by the preamplifier's
+recovery, and a faster recovery (lower loads at more current, or equalising its outputs before
+each strobe) is not built.
+
+The latch now has an input pair of 16 um2 (16 um by 1 um) and cross-coupled pairs of 2 um2 (4 um
+by 0.5 um), the variant of note 20, which gave 3.73 mV at the crossing and decides right at that
+ss_cold case, with 5.4 mV of the old decision left. Cross-coupled devices of 2 um by 1 um gave
+4.41 mV with the same input pair. The crossing is kept as the row crossing_offset.

@@ -101,8 +101,10 @@ module hutsar_model_tb;
         $fdisplay(file, "conversions = %0d", count);
     endtask
 
-    // One forced conversion per transition, the comparator's other input held at the
-    // transition; the level is X at the decision of the trial of the lowest set bit.
+    // One forced conversion per transition, the comparator's other input held at the centre
+    // of the code between the transition and its odd neighbour, as in the levels bench, which
+    // forms both in one conversion; the level is X at the decision of the trial of the lowest
+    // set bit.
     task automatic run_levels(int file);
         real lsb = vref / 64;
         int  lowest = 1, highest = 63;
@@ -117,7 +119,7 @@ module hutsar_model_tb;
                 rest /= 2;
             end
             forced_code = 6'(transition);
-            vin = transition * lsb;
+            vin = ((transition | 1) - 0.5) * lsb;
             start();
             repeat (trial + 1) @(posedge strobe);
             #(2 * model.DECISION_NS);

@@ -335,6 +335,12 @@ def test_expected_code_refuses(input_v):
         measure.expected_code(input_v)
 
 
+@pytest.mark.parametrize("vref", [0.0, -0.8, float("nan")])
+def test_expected_code_refuses_bad_vref(vref):
+    with pytest.raises(measure.MeasureError):
+        measure.expected_code(10.5 * LSB, vref)
+
+
 def test_code_error():
     expected = ACCEPTANCE
     assert measure.code_error(expected, expected) == 0

@@ -143,9 +143,11 @@ def ramp_linearity(inputs, codes, vref=VREF):
 
 def expected_code(input_v, vref=VREF):
     """The code whose range holds the input: code m covers m to m + 1 LSB."""
-    position = input_v / (check_vref(vref) / CODES)
+    lsb = check_vref(vref) / CODES
+    position = input_v / lsb
     if not 0 <= position < CODES:
-        raise MeasureError(f"input {input_v * 1000:g} mV is outside 0 to {vref * 1000:g} mV")
+        raise MeasureError(f"input {input_v * 1000:g} mV is outside 0 to "
+                           f"{CODES * lsb * 1000:g} mV")
     if abs(position - round(position)) < CENTRE_SLACK:
         raise MeasureError(f"input {input_v * 1000:g} mV lies on a code transition")
     return int(math.floor(position))

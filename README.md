@@ -38,7 +38,7 @@ Two commands set up and use the converter on a fresh machine with the kit under 
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the netlists, the array's layout and the sequencer, then converts the five acceptance inputs at the typical corner and prints the codes |
+| `make convert` | builds the netlists, the array's layout and the sequencer, then converts the five acceptance inputs at the typical corner and ends with a table of each input, its code, the code it should read, and the power |
 | `make check` | builds everything, runs the measurement code's tests, runs `signoff run` on every configuration in signoff/ (both at once), then prints the core time of each bench and signoff/pending |
 
 Both install numpy and pytest from PyPI where they are missing. `.ci/run` installs the rest
@@ -512,7 +512,7 @@ The project's folders hold the following.
 | rtl/ | sequencer and its cosim wrapper |
 | benches/ | ngspice decks; crossings.toml, the configuration of the crossing runs |
 | model/ | the real-number model and its testbench (hutsar_model.sv, hutsar_model_tb.sv), the model bench (model_bench.py), the array's levels from the model for the sizing (array_levels.py), and the minimax sizing of the compensation (fit_compensation.py) |
-| tools/ | measurement code (measure.py: DNL, INL and code errors from transcripts), bench_times.py, results_table.py, levels_table.py and island_table.py (the tables above), layout_png.py (the layout's picture) |
+| tools/ | measurement code (measure.py: DNL, INL and code errors from transcripts), convert_table.py (the table of `make convert`), bench_times.py, results_table.py, levels_table.py and island_table.py (the tables above), layout_png.py (the layout's picture) |
 | tests/ | tests of the measurement code, of the model bench's arithmetic and of the model's levels; their inputs in tests/cases/, with the scripts that wrote the levels transcripts and the variants of the convert transcript; the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the converter and of the array, the copies of the locked limits, and the pending list |
 | doc/ | design review table, design failure notes, and the layout's picture (written by tools/layout_png.py) |
