@@ -401,3 +401,8 @@ The latch now has an input pair of 16 um2 (16 um by 1 um) and cross-coupled pair
 by 0.5 um), the variant of note 20, which gave 3.73 mV at the crossing and decides right at that
 ss_cold case, with 5.4 mV of the old decision left. Cross-coupled devices of 2 um by 1 um gave
 4.41 mV with the same input pair. The crossing is kept as the row crossing_offset.
+
+With this latch the six crossings gave at most 3.73 mV (run "crossings comparator 58fb70c"), but
+the same setting of 1.08 V and 787.5 mV at ff devices, 125 C and wcs passives gave 4.07 mV. That
+point stays listed in signoff/pending, since the latch cannot grow further without a faster
+preamplifier.

@@ -197,34 +197,43 @@ each trial unit just before and after it joins the stack.
 ### 4.6 Crossings of the ranges
 
 The four corners leave out crossings that the specification's ranges allow. benches/crossings.toml
-adds six of them to the converter's configuration, and `make crossings` ran each block's
-shortest bench once at each (run "crossings blocks", `signoff sim` on the benches of this release,
+adds six of them to the converter's configuration. `make crossings` ran each block's shortest
+bench once at each (run "crossings blocks", `signoff sim` on the benches of release 4c775e3,
 2026-12-25): the array bench for the array, the drift bench for the track-and-hold, the offset
 bench (16 fixed seeds at each of its three levels) for the preamplifier and the decision bench
-for the latch. Figures from the schematic; the limits are the rows', which hold at the four
-corners.
+for the latch. After the latch was changed (design failure note 27), the offset and decision
+benches ran again at the six crossings (run "crossings comparator 58fb70c", `signoff sim
+benches/crossings.toml offset decision`, 2026-12-26), and their columns below come from that run.
+The drift and array columns come from the earlier run. Those benches never strobe the latch,
+which sits behind the preamplifier, so the change does not reach them. Figures from the
+schematic comparator and track-and-hold, with the extracted array.
 
 | crossing | devices, temperature, supply, passives | offset sigma (mV), worst level | decision time (ns) | hold drift (mV) | level drift (mV) | track error (mV) | all-ones error (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, -40 C, 1.32 V, wcs | 3.10 at 12.5 mV | 1.05 | 0.009 | 0.088 | 0.070 | 2.14 |
-| ff_hot_lv | ff, 125 C, 1.08 V, bcs | **4.21** at 787.5 mV | 1.33 | 3.82 | 0.119 | 0.085 | 3.57 |
-| tt_cold | tt, -40 C, 1.2 V, typical | 3.12 at 12.5 mV | 1.00 | 0.018 | 0.147 | 0.034 | 3.29 |
-| tt_hot | tt, 125 C, 1.2 V, typical | 3.22 at 787.5 mV | 1.27 | 1.61 | 1.56 | 0.054 | 1.50 |
-| ss_cold_bcs | ss, -40 C, 1.08 V, bcs | 3.15 at 12.5 mV | 1.37 | 0.011 | 0.237 | 0.138 | 6.17 |
-| ff_hot_wcs | ff, 125 C, 1.32 V, wcs | 3.21 at 787.5 mV | 1.30 | 3.42 | 1.67 | 0.126 | 1.10 |
+| ss_cold_hv | ss, -40 C, 1.32 V, wcs | 3.03 at 12.5 mV | 1.39 | 0.009 | 0.088 | 0.070 | 2.14 |
+| ff_hot_lv | ff, 125 C, 1.08 V, bcs | 3.73 at 787.5 mV | 1.61 | 3.82 | 0.119 | 0.085 | 3.57 |
+| tt_cold | tt, -40 C, 1.2 V, typical | 3.04 at 12.5 mV | 1.31 | 0.018 | 0.147 | 0.034 | 3.29 |
+| tt_hot | tt, 125 C, 1.2 V, typical | 2.96 at 787.5 mV | 1.60 | 1.61 | 1.56 | 0.054 | 1.50 |
+| ss_cold_bcs | ss, -40 C, 1.08 V, bcs | 3.04 at 12.5 mV | 1.62 | 0.011 | 0.237 | 0.138 | 6.17 |
+| ff_hot_wcs | ff, 125 C, 1.32 V, wcs | 2.98 at 787.5 mV | 1.71 | 3.42 | 1.67 | 0.126 | 1.10 |
 | limit | | 4 | 10 | 6 | 6 | 1 | 3.125 at tt |
 
-Every block works at every crossing. One row is missed: the comparator's offset sigma at ff
-devices, 125 C and 1.08 V with the input at 787.5 mV is 4.21 mV against 4 mV. It is listed in
-signoff/pending (crossing_offset) and not mended in this release: on a copy of the project, a
-latch input pair of 16 um2 (twice the present) with cross-coupled devices of 2 um2 gave 3.73 mV
-there (16 seeds), and has not been carried through the corners (failure note 20). The all-ones error
-is the all_ones_levels row's figure, whose limit holds at tt alone; away from tt the all-ones
-stack carries the array's gain error, which the levels bench below weighs as DNL and INL.
+Every block works at every crossing, and the offset is within 4 mV at each. The case that the
+earlier latch missed, ff devices at 125 C and 1.08 V with the input at 787.5 mV, gives 3.73 mV
+against 4.21 mV before. It is the row crossing_offset of the converter's configuration, which the
+check runs at ff_hot with the supply at 1.08 V, and which misses the aim of 3.2 mV (20 % of
+margin). The same run also took that row's setting (1.08 V, input at 787.5 mV) to the
+process, temperature and passives of each crossing. At ff devices, 125 C and wcs passives it gave
+4.07 mV, over the 4 mV. That point is listed in signoff/pending (offset_ff_wcs_low_supply) and
+is not mended in this release (design failure note 27). The others gave 2.60 to 3.20 mV. The
+all-ones error is the all_ones_levels row's figure, whose limit holds at tt alone; away from tt
+the all-ones stack carries the array's gain error, which the levels bench below weighs as DNL and
+INL.
 
-The two crossings with the least margin, ff_hot_lv (offset, hold drift) and ss_cold_bcs (the
-largest all-ones error, decision time and track error), then got the levels bench and one
-whole-converter run (run "crossings worst"):
+The two crossings with the least margin in the earlier run, ff_hot_lv (offset, hold drift) and
+ss_cold_bcs (the largest all-ones error, decision time and track error), then got the levels
+bench and one whole-converter run (run "crossings worst", 2026-12-25, with the earlier latch
+and the levels bench of one conversion a transition, neither run again since):
 
 | crossing | DNL min (LSB) | DNL max (LSB) | INL min (LSB) | INL max (LSB) | absolute INL (LSB) | gain error (%) | missing codes | codes of the five inputs | power (uW) |
 |---|---|---|---|---|---|---|---|---|---|
