@@ -547,8 +547,14 @@ a check may take. That is listed in signoff/pending (check_two_cores). The model
 fault, and the agree bench, whose transistor half repeats the convert deck, are the largest costs
 left.
 
-The fresh-clone run of `.ci/run` on commit 6eacbfa with nothing beside it, run "CI 6eacbfa
-alone", had not ended when this section was written.
+The fresh-clone run of `.ci/run` on commit 6eacbfa with nothing beside it (run "CI 6eacbfa
+alone", 2026-12-26) took 3487 s and ended the same way, lock not applicable, hutsar_array
+SIGNOFF PASS and hutsar SIGNOFF OPEN with only the listed rows, every one of the 230 figures of
+both configurations equal to run "CI 58fb70c" and the same faults caught (in 974 s). Its first
+nine minutes ran beside the faults of run "CI 58fb70c" and a `make convert`, so its core time
+reads higher: agree 40.3, array 4.1, convert 55.4, decision 18.7, drift 11.8, fast 8.8, model
+39.7, offset 21.7 and levels 79.9 core-minutes, 280.5 in all, the convert and levels runs 13.9
+and 26.6 minutes each.
 
 The earlier history: the first check with the model (run "CI 31a6728") took 1860 s, 31 minutes,
 and failed on one ss_cold sample of the model bench (failure note 25). The check first took 30
