@@ -12,41 +12,66 @@ XCdec    vdd      0        cap_cmim w=50u l=50u m=1
 
 * ==== Track-and-hold ========================================================================
 
-* ---- Timing ----------------------------------------------------------------------------------
-* Hold 0 (100 to 1150 ns) and hold 1 (1400 to 2450 ns) each last 1 us after their input
-* step. Every level track is 250 ns and ends at 2700 ns + n*430 ns. Before level n > 0, the
-* far rail is tracked for 150 ns and held for 15 ns.
-Vtrack   track_src 0       pwl(
-+ 0        {vdd}    100n     {vdd}    100.2n   0        1150n    0        1150.2n  {vdd}
-+ 1400n    {vdd}    1400.2n  0        2450n    0        2450.2n  {vdd}    2700n    {vdd}
-+ 2700.2n  0        2715n    0        2715.2n  {vdd}    2865n    {vdd}    2865.2n  0
-+ 2880n    0        2880.2n  {vdd}    3130n    {vdd}    3130.2n  0        3145n    0
-+ 3145.2n  {vdd}    3295n    {vdd}    3295.2n  0        3310n    0        3310.2n  {vdd}
-+ 3560n    {vdd}    3560.2n  0        3575n    0        3575.2n  {vdd}    3725n    {vdd}
-+ 3725.2n  0        3740n    0        3740.2n  {vdd}    3990n    {vdd}    3990.2n  0
-+ 4005n    0        4005.2n  {vdd}    4155n    {vdd}    4155.2n  0        4170n    0
-+ 4170.2n  {vdd}    4420n    {vdd}    4420.2n  0        4435n    0        4435.2n  {vdd}
-+ 4585n    {vdd}    4585.2n  0        4600n    0        4600.2n  {vdd}    4850n    {vdd}
-+ 4850.2n  0 )
-Rtrack   track_src track   100
+* Four copies of the track-and-hold run side by side, so that their tests end while the array
+* still holds its stack: holding 0 V, holding 0.8 V, and two that each track three levels.
+* Run one after another on one copy, the tests took 4.87 us, and the idle array more than half
+* of the run's time.
 
-* ---- Input -----------------------------------------------------------------------------------
-* The input steps to the far rail 10 ns into holds 0 and 1, and moves to each level 5 ns
-* before its track starts. Levels up to 0.5 V are reached from 0.8 V and the higher ones from
-* 0 V, so that each is reached across the weaker half of the switch.
-Vin      vin_src  0        pwl(
-+ 0        0        110n     0        111n     0.8      1410n    0.8      1411n    0
-+ 2445n    0        2446n    0.0125   2710n    0.0125   2711n    0.8      2875n    0.8
-+ 2876n    0.2      3140n    0.2      3141n    0.8      3305n    0.8      3306n    0.4
-+ 3570n    0.4      3571n    0.8      3735n    0.8      3736n    0.5      4000n    0.5
-+ 4001n    0        4165n    0        4166n    0.6      4430n    0.6      4431n    0
-+ 4595n    0        4596n    0.7875 )
-Rin      vin_src  vin      5k
+* ---- Holds ---------------------------------------------------------------------------------
+* Both hold from 100 ns for the rest of the run, and their inputs step to the far rail 10 ns
+* into the hold.
+Vtrack_low  track_low_src  0  pwl(0 {vdd} 100n {vdd} 100.2n 0)
+Rtrack_low  track_low_src  track_low  100
+Vin_low     vin_low_src    0  pwl(0 0 110n 0 111n 0.8)
+Rin_low     vin_low_src    vin_low    5k
 
-* ---- Track-and-hold and its load ----------------------------------------------------------
+Vtrack_high track_high_src 0  pwl(0 {vdd} 100n {vdd} 100.2n 0)
+Rtrack_high track_high_src track_high 100
+Vin_high    vin_high_src   0  pwl(0 0.8 110n 0.8 111n 0)
+Rin_high    vin_high_src   vin_high   5k
+
+* ---- Level tracks --------------------------------------------------------------------------
+* Each level takes 430 ns: the far rail tracked for 150 ns and held for 15 ns, then the level
+* tracked for 250 ns and held for 15 ns. The input moves to the level 5 ns before its track
+* starts and to the next far rail 10 ns into the hold. Levels up to 0.5 V are reached from
+* 0.8 V and the higher ones from 0 V, so that each is reached across the weaker half of the
+* switch. Level tracks end at 415, 845 and 1275 ns.
+Vtrack_a    track_a_src    0  pwl(
++ 0        {vdd}    150n     {vdd}    150.2n   0        165n     0        165.2n   {vdd}
++ 415n     {vdd}    415.2n   0        430n     0        430.2n   {vdd}    580n     {vdd}
++ 580.2n   0        595n     0        595.2n   {vdd}    845n     {vdd}    845.2n   0
++ 860n     0        860.2n   {vdd}    1010n    {vdd}    1010.2n  0        1025n    0
++ 1025.2n  {vdd}    1275n    {vdd}    1275.2n  0 )
+Rtrack_a    track_a_src    track_a    100
+Vin_a       vin_a_src      0  pwl(
++ 0        0.8      160n     0.8      161n     0.0125   425n     0.0125   426n     0.8
++ 590n     0.8      591n     0.2      855n     0.2      856n     0.8      1020n    0.8
++ 1021n    0.4 )
+Rin_a       vin_a_src      vin_a      5k
+
+Vtrack_b    track_b_src    0  pwl(
++ 0        {vdd}    150n     {vdd}    150.2n   0        165n     0        165.2n   {vdd}
++ 415n     {vdd}    415.2n   0        430n     0        430.2n   {vdd}    580n     {vdd}
++ 580.2n   0        595n     0        595.2n   {vdd}    845n     {vdd}    845.2n   0
++ 860n     0        860.2n   {vdd}    1010n    {vdd}    1010.2n  0        1025n    0
++ 1025.2n  {vdd}    1275n    {vdd}    1275.2n  0 )
+Rtrack_b    track_b_src    track_b    100
+Vin_b       vin_b_src      0  pwl(
++ 0        0.8      160n     0.8      161n     0.5      425n     0.5      426n     0
++ 590n     0        591n     0.6      855n     0.6      856n     0        1020n    0
++ 1021n    0.7875 )
+Rin_b       vin_b_src      vin_b      5k
+
+* ---- Track-and-holds and their loads -------------------------------------------------------
 * The comparator's positive input (preamplifier gate pairs) is taken as 30 fF.
-Xth      vin      vh       track    vdd      0        hutsar_th
-XCinp    vh       0        cparasitic C=30f
+Xth_low     vin_low   vh_low   track_low   vdd  0  hutsar_th
+XCinp_low   vh_low    0        cparasitic C=30f
+Xth_high    vin_high  vh_high  track_high  vdd  0  hutsar_th
+XCinp_high  vh_high   0        cparasitic C=30f
+Xth_a       vin_a     vh_a     track_a     vdd  0  hutsar_th
+XCinp_a     vh_a      0        cparasitic C=30f
+Xth_b       vin_b     vh_b     track_b     vdd  0  hutsar_th
+XCinp_b     vh_b      0        cparasitic C=30f
 
 * ==== Array =================================================================================
 
@@ -68,29 +93,27 @@ Rcmp     cmp_src  cmp      1k
 
 * Steps of at most 0.5 ns, as in the conversion benches: drift, tracking and pedestal figures
 * moved by under 0.01 mV at every corner, in a third of the time (failure note 19).
-.tran 0.1n 4870n 0 0.5n
+.tran 0.1n 2090n 0 0.5n
 
 .control
 set num_threads=1
-save v(vh) v(vin_src) v(x)
+save v(vh_low) v(vh_high) v(vh_a) v(vh_b)
++ v(vin_low_src) v(vin_high_src) v(vin_a_src) v(vin_b_src) v(x)
 run
 
 * ==== Track-and-hold ========================================================================
 
 * ---- Hold drift ----------------------------------------------------------------------------
-* Drift runs from 5 ns into the hold, before the input step, to 1 us later. Hold 0 is held
-* near 0 V with the input at 0.8 V, hold 1 near 0.8 V with the input at 0 V.
+* Drift runs from 5 ns into the hold, before the input step, to 1 us later. One copy is held
+* near 0 V with the input at 0.8 V, the other near 0.8 V with the input at 0 V.
 let failed = 0
 let drift = vector(2)
-compose hold_starts values 100n 1400n
 let k = 0
-repeat 2
-  let start = hold_starts[k] + 5n
-  let stop = start + 1u
+foreach side low high
   let held_start = -9
   let held_stop = -9
-  meas tran held_start find v(vh) at=$&start
-  meas tran held_stop find v(vh) at=$&stop
+  meas tran held_start find v(vh_{$side}) at=105n
+  meas tran held_stop find v(vh_{$side}) at=1105n
   if held_start < -8 or held_stop < -8
     let failed = failed + 1
   end
@@ -109,13 +132,13 @@ end
 * ---- Tracking and pedestal -----------------------------------------------------------------
 * Each level is tracked for 250 ns after a full-scale step. The error is read as TRACK starts
 * to fall, and the pedestal is VH 5 ns into the hold less VH 0.5 ns before TRACK falls.
-* Holds 0 and 1 add pedestals at 0 V and 0.8 V, read before their input steps.
+* The two holds add pedestals at 0 V and 0.8 V, read before their input steps.
 let failed = 0
-compose track_ends values 100n 1400n 2700n 3130n 3560n 3990n 4420n 4850n
+compose track_ends values 100n 100n 415n 845n 1275n 415n 845n 1275n
 let pedestal = vector(8)
 let error = vector(6)
 let n = 0
-repeat 8
+foreach copy low high a a a b b b
   let stop = track_ends[n]
   let before = stop - 0.5n
   let after = stop + 5n
@@ -123,10 +146,10 @@ repeat 8
   let settled = -9
   let held = -9
   let input = -9
-  meas tran tracked find v(vh) at=$&before
-  meas tran settled find v(vh) at=$&stop
-  meas tran held find v(vh) at=$&after
-  meas tran input find v(vin_src) at=$&stop
+  meas tran tracked find v(vh_{$copy}) at=$&before
+  meas tran settled find v(vh_{$copy}) at=$&stop
+  meas tran held find v(vh_{$copy}) at=$&after
+  meas tran input find v(vin_{$copy}_src) at=$&stop
   if tracked < -8 or settled < -8 or held < -8 or input < -8
     let failed = failed + 1
   end
