@@ -26,7 +26,7 @@ CORES          := $(shell nproc)
 ARRAY_JOBS     := $(shell if [ $(CORES) -ge 8 ]; then echo 3; elif [ $(CORES) -ge 4 ]; then echo 2; else echo 1; fi)
 CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all netlists layout layout-png seq model convert test levels model-levels crossings mismatch transitions check clean
+.PHONY: all netlists layout layout-png schematic-png seq model convert test levels model-levels crossings mismatch transitions flow datasheet check clean
 
 all: netlists layout seq model
 
@@ -61,6 +61,16 @@ $(LAYOUT): layout/hutsar_array.tcl $(BUILD)/hutsar_array.spice
 # The documents' picture of the layout is committed; this remakes it.
 layout-png: $(LAYOUT)
 	$${PYTHON_EXE:-python3} tools/layout_png.py $(LAYOUT) doc/hutsar_array_layout.png 1200
+
+# The pictures of the leaf schematics in doc/ are committed; this remakes them. cairosvg, which
+# brings Pillow, comes from PyPI where it is missing.
+SCHEMATIC_CELLS := hutsar_th hutsar_preamp hutsar_latch
+schematic-png:
+	python3 -c 'import cairosvg, PIL' 2> /dev/null \
+	    || python3 -m pip install --quiet --disable-pip-version-check cairosvg
+	for cell in $(SCHEMATIC_CELLS); do \
+	    python3 tools/schematic_png.py cells/$$cell.sch doc/$${cell}_schematic.png 3200 || exit 1; \
+	done
 
 # ---- Sequencer for d_cosim -------------------------------------------------------------------
 
@@ -152,6 +162,21 @@ mismatch: all $(PACKAGES)
 # transitions (benches/transitions.sp).
 transitions: all $(PACKAGES)
 	signoff sim signoff/hutsar.toml transitions --corner tt --out $(BUILD)/transitions
+
+# The sequencer through ORFS to detailed routing, then timed at the slow and fast corners.
+flow:
+	python3 tools/flow.py $(BUILD)/flow
+
+# The datasheet's generated tables and curves from the run folders of the last `make check`
+# (RUN names that run; LEVELS_EXTRA=ss_hot=LOG adds a levels run of a corner that the array's
+# configuration lacks). matplotlib comes from PyPI where it is missing.
+RUN ?= make check
+datasheet:
+	python3 -c 'import matplotlib' 2> /dev/null \
+	    || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/datasheet_tables.py doc/datasheet.rst $(BUILD)/signoff/hutsar \
+	    $(BUILD)/signoff/hutsar_array "$(RUN)" $(LEVELS_EXTRA)
+	python3 tools/datasheet_plots.py $(BUILD)/signoff/hutsar $(BUILD)/signoff/hutsar_array doc "$(RUN)"
 
 # Both configurations run at once, so that the levels runs do not wait for the converter's.
 check: all test

@@ -3,10 +3,8 @@
 # kit_sheet.py    Kit devices and the xschem writer for typed-out cells
 # ------------------------------------------------------------------------------------------
 
-"""Each device is a tuple (symbol kind, pins, attributes, note). write() lays the devices out
-in a grid and gives every pin a short wire and a net label, so a sheet needs no other wiring.
-A Sheet places each device where its caller says, labels only the pins it is given and draws
-wires between points, for cells that are drawn by hand."""
+"""Each device is a tuple (symbol kind, pins, attributes, note). A Sheet places each device
+where its caller says, labels only the pins it is given and draws wires between points."""
 
 import pathlib
 
@@ -20,13 +18,11 @@ PINS = {
     "hv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "cmim": {"PLUS": (0, -30), "MINUS": (0, 30)},
-    "rppd": {"P": (0, -30), "M": (0, 30)},
-    "cpara": {"c0": (0, -30), "c1": (0, 30)},
 }
 STUBS = {"D": (0, -20), "S": (0, 20), "G": (-20, 0), "B": (30, 0), "PLUS": (0, -20),
-         "MINUS": (0, 20), "P": (0, -20), "M": (0, 20), "c0": (0, -20), "c1": (0, 20)}
+         "MINUS": (0, 20)}
 SYMBOLS = {"nmos": "sg13_lv_nmos.sym", "hv_nmos": "sg13_hv_nmos.sym", "pmos": "sg13_lv_pmos.sym",
-           "cmim": "cap_cmim.sym", "rppd": "rppd.sym", "cpara": "cap_cpara.sym"}
+           "cmim": "cap_cmim.sym"}
 MODELS = {"nmos": "sg13_lv_nmos", "hv_nmos": "sg13_hv_nmos", "pmos": "sg13_lv_pmos"}
 
 # ---- Devices -------------------------------------------------------------------------------
@@ -43,16 +39,6 @@ def mos(kind, name, drain, gate, source, width, length, fingers, note, bulk=None
 def mim(name, plus, minus, side, note):
     attributes = f"name={name}\nmodel=cap_cmim\nw={side}\nl={side}\nm=1\nspiceprefix=X"
     return "cmim", {"PLUS": plus, "MINUS": minus}, attributes, note
-
-
-def rppd(name, plus, minus, length, bends, note):
-    attributes = (f"name={name}\nw=0.5e-6\nl={length}\nmodel=rppd\nbody=VSS\nspiceprefix=X\n"
-                  f"b={bends}\nm=1")
-    return "rppd", {"P": plus, "M": minus}, attributes, note
-
-
-def wire(name, node, value, note):
-    return "cpara", {"c0": node, "c1": "VSS"}, f"name={name} model=cparasitic C={value} spiceprefix=X", note
 
 
 # ---- Writer --------------------------------------------------------------------------------
@@ -104,20 +90,8 @@ class Sheet:
         return "\n".join(self.lines) + "\n"
 
 
-def schematic(ports, devices, script, columns, pitch):
-    sheet = Sheet(script)
-    for index, (kind, net) in enumerate(ports):
-        sheet.port(kind, net, 0, index * 40)
-    for index, device in enumerate(devices):
-        sheet.place(device, 300 + (index % columns) * pitch, (index // columns) * 220)
-    return sheet.render()
-
-
 def save(generator, cell, text):
     """Write cells/CELL.sch beside the generator script whose __file__ is given."""
     script = pathlib.Path(generator).resolve()
     (script.parent / f"{cell}.sch").write_text(text)
 
-
-def write(generator, cell, ports, devices, columns, pitch):
-    save(generator, cell, schematic(ports, devices, pathlib.Path(generator).name, columns, pitch))
