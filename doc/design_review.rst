@@ -57,7 +57,8 @@ layout.
      - drivers open old paths before new ones close (long-L delay and NAND in every driver)
      - convert ``unit*_before_mv`` and ``unit*_after_mv``
      - Printed. Each unit moves as it joins by the charge of its island's compensation and by
-       no drain through an overlap. The planted fault is not built yet (pending).
+       no drain through an overlap. No planted fault removes the non-overlap: the circuit fault
+       that moves the model is compensation_wrong_size, and the logic fault late_decision.
    * - 6
      - serious
      - offset at 0.0125, 0.5 and 0.7875 V, decision time at five levels
@@ -85,8 +86,9 @@ layout.
    * - 10
      - minor
      - sharing rule limited to k <= 4
-     - sequencer (``share_next`` only for trial <= 4)
-     - Built. The sequencer bench that checks it is not built yet (pending).
+     - sequencer (``share_next`` only for trial <= 4); sequencer bench (row sequencer_bench)
+     - Met: the sequencer bench checks the sharing rule at every edge of 80 conversions, with
+       no failure in run "@RUN@".
 
 2. Cases of the second review
 =============================
@@ -97,7 +99,8 @@ short.
 1. The model's ports were vin and vref in and a code out, so the sequencer's switch pattern
    would be tested at only the five acceptance codes. The model, when it is built, takes ctl,
    track and strobe in and gives cmp out, and the real sequencer runs around it for all 64 codes,
-   code 10 at 131.25 mV included. Status: not built yet, listed in signoff/pending.
+   code 10 at 131.25 mV included. Status: fixed. The sequencer bench runs the real sequencer
+   around the model at the centre of every code (row sequencer_bench).
 2. Seven single-square units cannot share a centroid, and two 36.5 um halves have more plate
    parasitic than one 51.6 um square. The schematic uses the split units with their Metal5 plate
    (28.5 fF) and joining wires (70 to 90 um at 27.5 aF/um) as parasitic elements, and the lift
@@ -281,3 +284,42 @@ that now covers it are listed below.
      - tests in tests/test_convert_table.py; `make convert`
      - Fixed: `make convert` in a fresh clone of 6eacbfa with an empty home folder ended
        with the table (README, Use), and its tests pass in the check.
+
+6. Findings of the sequencer's bench and flow
+=============================================
+
+Building the sequencer's bench, its reset test and its flow read the sequencer against the
+plan. No requirement was eased. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - severity
+     - failing case and fix
+     - test or run
+     - status
+   * - 27
+     - serious
+     - RST_N is applied and released asynchronously and the sequencer has no synchroniser, so a
+       release near a rising edge of CLK can leave the registers in different cycles. The
+       flow constrains RST_N as released within half a clock period after a rising edge, and
+       the datasheet's port table asks the same of the chip's reset logic.
+     - flow bench (rows flow_setup_slack, flow_hold_slack)
+     - Constrained and documented, not mended: a synchroniser would delay the first
+       conversion by two clocks and is left to the chip.
+   * - 28
+     - minor
+     - The plan's cycle table has the comparator idle in cycle 3, where the sequencer raises
+       EN, so the preamplifier has two clocks to settle before the first strobe.
+     - sequencer bench (EN checked high in cycles 4 to 15)
+     - Kept as designed; the datasheet's timing table shows EN from cycle 3.
+   * - 29
+     - minor
+     - The model stops with ``$fatal`` when closed switches join two driven nodes, so a
+       sequencer fault that shorts VREF to ground would end the bench with an error in place of
+       a count of failed checks, which the planted-fault check does not take as the fault being
+       caught.
+     - sequencer bench
+     - Open; no such fault was run.

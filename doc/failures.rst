@@ -222,7 +222,7 @@ the failing fallback had taken over 2 minutes. The shunt draws at most 8 pA, und
 each conversion cold (uic) and needs no operating point.
 
 19. The check ran 30 minutes, and a faster truncation tolerance broke the levels bench
-=====================================================================================
+======================================================================================
 
 The fresh-clone run of `.ci/run` on the step-node array took 1801 s on 8 cores, at the
 30-minute aim. Three changes were tried. KLU in place of ngspice's default sparse solver gave

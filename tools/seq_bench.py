@@ -84,7 +84,7 @@ def bench(folder):
     (folder / "inputs.txt").write_text(inputs_text())
     build = folder / "obj_dir"
     run(["verilator", "--binary", "--timing", "-O2", "--unroll-count", "1", "-Wno-fatal",
-         "--build-jobs", "2", "--top-module", "hutsar_seq_tb", "--Mdir", str(build),
+         "--build-jobs", "1", "--top-module", "hutsar_seq_tb", "--Mdir", str(build),
          "-o", "hutsar_seq_tb", *BENCH_SOURCES], folder / "verilator.log")
     transcript = folder / "seqbench.txt"
     run([str(build / "hutsar_seq_tb"), f"+params={folder / 'ideal.params'}",
