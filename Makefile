@@ -18,12 +18,13 @@ MODEL_SRC := rtl/hutsar_seq.sv model/hutsar_model.sv model/hutsar_model_tb.sv
 # The locked limits file is included by a configuration and is not run on its own.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Both configurations run at once. The array's three levels runs each get a core where there
-# are eight, and the converter's configuration takes the rest, one process a core: a run's core
-# time is read from its wall time, which every process beyond the cores stretches (failure
-# note 19). On a smaller machine the array's runs share fewer cores.
+# Both configurations run at once, one process a core: a run's core time is read from its wall
+# time, which every process beyond the cores stretches (failure note 19). The array's three
+# levels runs share two cores and end within the converter's rows and faults. The converter's
+# configuration takes the rest, and signoff divides its processes among the three planted
+# faults, so that the model bench's fault gets two where there are eight cores.
 CORES          := $(shell nproc)
-ARRAY_JOBS     := $(shell if [ $(CORES) -ge 8 ]; then echo 3; elif [ $(CORES) -ge 4 ]; then echo 2; else echo 1; fi)
+ARRAY_JOBS     := $(shell if [ $(CORES) -ge 4 ]; then echo 2; else echo 1; fi)
 CONVERTER_JOBS := $(shell n=$$(( $(CORES) - $(ARRAY_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 .PHONY: all netlists layout layout-png schematic-png seq model convert test levels model-levels crossings mismatch transitions flow datasheet check clean

@@ -88,7 +88,7 @@ layout.
      - sharing rule limited to k <= 4
      - sequencer (``share_next`` only for trial <= 4); sequencer bench (row sequencer_bench)
      - Met: the sequencer bench checks the sharing rule at every edge of 80 conversions, with
-       no failure in run "@RUN@".
+       no failure in run "CI 9129b96".
 
 2. Cases of the second review
 =============================
@@ -257,10 +257,11 @@ that now covers it are listed below.
        offset bench strobes at 8 ns in place of 20 ns, and the levels bench runs 32 conversions
        in place of 63. Both configurations run one process a core.
      - core time of each bench, printed by `make check`
-     - Reduced, short of a fifth: 257.2 core-minutes in run "CI 58fb70c" against 318.3
-       in run "CI ac835a6" on the same machine, 19.2 % less, or about 26 % less than that check
-       with its cut levels runs counted in full (README, Run time). A 2-core machine would still
-       need more than two hours, which stays listed.
+     - Reduced, short of a fifth: 257.2 core-minutes in run "CI 58fb70c" and 280.6 in run
+       "CI 9129b96" (drift bench cut from 12.7 to 7.5, every other bench 5 to 22 % longer a run
+       with the same decks) against 318.3 in run "CI ac835a6" on the same machine, 19.2 and
+       11.8 % less (README, Run time). A 2-core machine would still need more than two hours,
+       which stays listed.
    * - 24
      - serious
      - Offset sigma 4.22 mV at ff devices, 125 C and 1.08 V with the input at 787.5 mV, over
@@ -268,9 +269,11 @@ that now covers it are listed below.
        2 um2 (design failure 27). The case is the row crossing_offset.
      - offset bench, rows offset_sigma and crossing_offset; offset and decision benches at the
        six crossings
-     - Met in run "CI 58fb70c": offset sigma at most 2.98 mV at the four corners and
-       3.73 mV in the row crossing_offset, which misses the aim of 3.2 mV. At ff devices, wcs
-       passives, 125 C and 1.08 V the offset is 4.07 mV, which stays listed.
+     - Met in run "CI 58fb70c": offset sigma at most 2.98 mV at the four corners and 3.73 mV in
+       the row crossing_offset, which misses the aim of 3.2 mV. Met in run "CI 9129b96" on a new
+       draw of the same circuit (design failure 28): at most 2.80 and 2.98 mV. At ff devices,
+       wcs passives, 125 C and 1.08 V the offset is 4.07 mV on the earlier draw and 3.21 mV on
+       the present one, which stays listed.
    * - 25
      - minor
      - ``expected_code`` in tools/measure.py took VREF apart from the LSB that its siblings

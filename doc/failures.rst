@@ -406,3 +406,30 @@ With this latch the six crossings gave at most 3.73 mV (run "crossings comparato
 the same setting of 1.08 V and 787.5 mV at ff devices, 125 C and wcs passives gave 4.07 mV. That
 point stays listed in signoff/pending, since the latch cannot grow further without a faster
 preamplifier.
+
+28. Redrawn schematics changed every mismatch sample
+====================================================
+
+The track-and-hold, the preamplifier and the latch were redrawn as readable schematics with the
+same devices, parameters and nets, and their netlists were compared as sets of device lines,
+which were equal. xschem writes the devices in the order of the drawing, so the order changed,
+and the kit draws each device's mismatch in netlist order under a fixed seed. Every mismatch
+sample of the check after the redraw is therefore a new draw of the same circuit: the offset
+sigma at the four corners moved from 2.94 to 2.98 mV to 2.57 to 2.80 mV, the row crossing_offset
+from 3.73 to 2.98 mV, and the model's worst DNL from 0.389 to 0.386 LSB (runs "CI 58fb70c" and
+"CI 9129b96"). No figure of a run without mismatch moved, but for the drift bench's, whose deck
+changed. A sigma from 16 samples has a standard error of about 18 %, so both draws are read as
+one result, and neither shows the crossing's aim of 3.2 mV met. The netlists are kept in the new
+order; a netlist compare must hold the order too where fixed-seed figures are to stay
+comparable.
+
+29. Offset bench stopped on its input-charge transient at one crossing
+======================================================================
+
+At the crossing ss_cold_hv (slow devices, -40 C, 1.32 V, wcs passives) with the input at 500 mV,
+sample 4 of the offset bench stopped with "timestep too small" on the supply node at 9.2 ns
+(run "crossings offset 9129b96"). The bisection had already printed the offset (1.65 mV), so
+the stop came in one of the two transients that read the input charge with the strobe held low.
+signoff voids a run on any ngspice error, so that level has 15 samples at that crossing. The
+four corners of the check are not affected in run "CI 9129b96". The cause was not found, and
+the case is not mended in this release; it is listed in signoff/pending.

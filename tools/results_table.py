@@ -56,10 +56,16 @@ def statuses(report_json):
     return found
 
 
+# The sequencer's benches simulate no analog netlist.
+LOGIC = {"seqbench": "RTL with the model", "seqreset": "RTL", "flow": "routed sequencer"}
+
+
 def source(folder, row):
     """Whether the row's bench simulated the extracted array or schematics alone: read from
     the netlists that signoff handed to the bench's runs."""
     bench = row["figure"].split(".", 1)[0]
+    if bench in LOGIC:
+        return LOGIC[bench]
     netlists = list((folder / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         return "not measured"
