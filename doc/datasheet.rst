@@ -694,8 +694,8 @@ and rows 2 and 3 unit 7-c, so that every unit's centroid is the core's centre. A
 quarters with both plates on VSS surrounds it. The switch row is 80 abutting tiles of 16 um, each
 driver beside the switch that it drives, grouped unit by unit along the chain, with a continuous
 substrate tie on every VSS rail. The block is 375.8 um by 265.3 um (99,704 um2). In the run
-"CI 9129b96" the kit's KLayout DRC deck found no error and LVS (Magic and netgen) matched the layout
-to the schematic.
+"CI 9129b96" the kit's KLayout DRC deck found no error and LVS (Magic and netgen) matched the
+layout to the schematic.
 
 11. From 90 nm to SG13G2
 ========================
@@ -903,5 +903,6 @@ where one input pair cannot cover it. NMOS and PMOS pairs work in parallel into 
 a steering transistor takes the PMOS tail away from the loads at the top of the range. The
 offset is largest where one pair works alone: at 787.5 mV with ff devices at 125 C and 1.08 V
 the preamplifier's gain falls to about 3.5, so the latch's own offset is less divided. The
-latch's input pair is 16 um by 1 um for that reason. The input pairs load X with 39 to 58 fF
-over the range (offset bench), which the compensation fit includes.
+latch's input pair is 16 um by 1 um for that reason. The comparator loads X with 42 to 54 fF
+averaged over the input range (offset bench, the mean at each corner in run "CI 9129b96"),
+which the compensation fit includes.

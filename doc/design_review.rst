@@ -257,10 +257,11 @@ that now covers it are listed below.
        offset bench strobes at 8 ns in place of 20 ns, and the levels bench runs 32 conversions
        in place of 63. Both configurations run one process a core.
      - core time of each bench, printed by `make check`
-     - Reduced, short of a fifth: 257.2 core-minutes in run "CI 58fb70c" and 280.6 in run
-       "CI 9129b96" (drift bench cut from 12.7 to 7.5, every other bench 5 to 22 % longer a run
-       with the same decks) against 318.3 in run "CI ac835a6" on the same machine, 19.2 and
-       11.8 % less (README, Run time). A 2-core machine would still need more than two hours,
+     - Reduced, short of a fifth: 257.2 core-minutes in run "CI 58fb70c", 280.6 in run
+       "CI 9129b96" and 258.9 in run "CI 3aa7da7 alone" against 318.3 in run "CI ac835a6" on
+       the same machine, 19.2, 11.8 and 18.7 % less (README, Run time). The drift bench fell
+       from 12.7 to 7.5 and 8.4 core-minutes; the other benches, with the same decks, moved by up
+       to a fifth a run between checks. A 2-core machine would still need more than two hours,
        which stays listed.
    * - 24
      - serious

@@ -72,6 +72,8 @@ module hutsar_seq_tb;
     endfunction
 
     // ---- switches, from the control map of the array ------------------------------
+    // The bench keeps its own map rather than the model's, so that a slip in the
+    // model's map is not taken as the reference.
     int switch_control [SWITCHES], switch_a [SWITCHES], switch_b [SWITCHES];
 
     task automatic add_switch(inout int count, input int control, input int a, input int b);

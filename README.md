@@ -40,9 +40,10 @@ with the shared lock beside it, on 2026-12-26, 4615 s on 8 cores, both configura
 Both ended SIGNOFF PASS: hutsar_array with DRC, LVS, array_dnl and the layout fault, and hutsar
 with every row of the specification met and its three planted faults caught. Every bench that
 holds the array simulated its extracted netlist (capacitance only); the track-and-hold and the
-comparator are schematics, and the offset bench holds no array. The datasheet gives the
-characteristics by corner, the linearity, the transfer, the power and the crossings of the
-ranges.
+comparator are schematics, and the offset bench holds no array. The fresh-clone run with nothing
+beside it, "CI 3aa7da7 alone" (3092 s), gave every figure of both configurations equal to these
+(section 7). The datasheet gives the characteristics by corner, the linearity, the transfer, the
+power and the crossings of the ranges.
 
 ### 2.1 Converter rows
 
@@ -157,22 +158,22 @@ short a unit or join two drivers closed together, the stack order, the sharing r
 k+2 with unit k+3, for k up to 4, with neither in the stack and the receiver untouched since
 cycle 0), idle units grounded, track, strobe and enable, each bit taken at the edge that forms
 the next stack, EOC and D, and X's trial level in the model. A control may move only at a rising
-edge or at reset, and at most once on an edge. The bench counts each failed check and prints
-the count as failures. rtl/hutsar_seq_reset_tb.sv runs the sequencer alone in Icarus with the
-clock running, asserts reset at several points and counts outputs that hold an X or Z bit
-afterwards (bench seqreset). tools/flow.py takes the sequencer through the kit's stock
-OpenROAD flow (flow/config.mk, one core, fixed seed) to detailed routing, then times the routed
-design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with their
-extracted parasitics scaled by 1.11 and 0.89 and a 5 % derate, early 0.95 and late 1.05
-(flow/timing.tcl). The clock is constrained at 32 MHz, the 2 MS/s mode, so 16 MHz has twice the
-margin (flow/hutsar_seq.sdc).
+edge or at reset, at most once on an edge, and two floating nodes joined before and after an
+edge must stay joined through it. The bench counts each failed check and prints the count as
+failures. rtl/hutsar_seq_reset_tb.sv runs the sequencer alone in Icarus with the clock running,
+asserts reset once from an unknown state, and counts the outputs that hold an X or Z bit at any
+of 100 samples during and after it (bench seqreset). tools/flow.py takes the sequencer through
+the kit's stock OpenROAD flow (flow/config.mk, one core, fixed seed) to detailed routing, then
+times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell
+corners with their extracted parasitics scaled by 1.11 and 0.89 and a 5 % derate, early 0.95 and
+late 1.05 (flow/timing.tcl). The clock is constrained at 32 MHz, the 2 MS/s mode, so 16 MHz has
+twice the margin (flow/hutsar_seq.sdc).
 
-In the run "CI 9129b96" the bench made 34,997 checks over its 80 conversions with no failure, and
-the reset test read no unknown output in its 100 samples. The routed sequencer has 277 cells
+In the run "CI 9129b96" the bench made 34,997 checks over its 80 conversions with no failure,
+and the reset test read no unknown output in its 100 samples. The routed sequencer has 277 cells
 (4,324 um2 of cells in a 100 um square core) and no routing or antenna violation, with a worst
 setup slack of 4.98 ns (slow corner) and a worst hold slack of 0.131 ns (fast corner) at the 5 %
-derate. The planted fault late_decision (section 4.2) makes the bench count 1953
-failed checks.
+derate. The planted fault late_decision (section 4.2) makes the bench count 1953 failed checks.
 
 ### 4.2 Planted faults
 
@@ -343,48 +344,52 @@ missed by it at ff_hot (datasheet, section 6), where the row's 0.5 LSB is met.
 
 ## 7. Run time
 
-The run "CI 9129b96" took 4615 s (76.9 minutes) on 8 cores, build and tests included. The
-converter's configuration ran 5 processes and the array's 3, one a core. The array's three
-levels runs took 25.3 minutes on average against their time-out of 60 minutes. The converter's
-rows took 2516 s and its three planted faults 2048 s after them, with nothing else running on
-the machine. The core time of each bench, as `make check` prints it, is given below beside the
+The run "CI 3aa7da7 alone", `.ci/run` in a fresh clone of commit 3aa7da7 with nothing beside it
+(2026-12-26), took 3092 s (51.5 minutes) on 8 cores, build and tests included, and ended the
+same way as run "CI 9129b96": both configurations SIGNOFF PASS, the lock not applicable, every
+row met and all four faults caught, with every figure of both configurations equal to that run.
+Its Makefile gave the converter's configuration six processes and the array's two. The
+converter's rows took 1974 s and its three faults 1070 s after them. The array's three levels
+runs took 22.7 minutes on average, two at a time, and ended within the converter's faults. The
+run "CI 9129b96" (with the shared lock beside it, 4615 s) gave the converter five processes and
+the array three; its rows took 2516 s and its faults 2048 s, most of it the 64 model runs of
+compensation_wrong_size one after another (about 32 s each), because signoff divides a
+configuration's processes among its faults and 5 among 3 gives 1.
+
+The core time of each bench, as `make check` prints it, is given below for both runs beside the
 runs "CI 58fb70c" (3628 s, 5 and 3 processes) and "CI ac835a6" (3198 s, 6 and 3 processes), all
-three on this machine on 2026-12-26.
+on this machine on 2026-12-26.
 
-| configuration | bench | runs | core-minutes | minutes a run | in "CI 58fb70c" | in "CI ac835a6" |
-|---|---|---|---|---|---|---|
-| hutsar | agree | 4 | 44.3 | 11.07 | 40.8 | 42.4 |
-| hutsar | array | 1 | 4.3 | 4.31 | 4.6 | 4.9 |
-| hutsar | convert | 4 | 46.2 | 11.55 | 44.1 | 52.7 |
-| hutsar | decision | 4 | 21.6 | 5.40 | 18.3 | 37.1 |
-| hutsar | drift | 4 | 7.5 | 1.87 | 12.7 | 12.7 |
-| hutsar | fast | 1 | 9.5 | 9.49 | 9.0 | 9.3 |
-| hutsar | flow | 1 | 2.1 | 2.07 | | |
-| hutsar | model | 64 | 45.1 | 0.71 | 37.2 | 44.4 |
-| hutsar | offset | 208 | 23.7 | 0.11 | 20.1 | 25.6 |
-| hutsar | seqbench | 1 | 0.6 | 0.58 | | |
-| hutsar | seqreset | 1 | 0.0 | 0.01 | | |
-| hutsar_array | levels | 3 | 75.8 | 25.27 | 70.4 | 89.1 |
-| all | | 296 | 280.6 | | 257.2 | 318.3 |
+| configuration | bench | runs | core-minutes in "CI 3aa7da7 alone" | minutes a run | in "CI 9129b96" | in "CI 58fb70c" | in "CI ac835a6" |
+|---|---|---|---|---|---|---|---|
+| hutsar | agree | 4 | 45.3 | 11.33 | 44.3 | 40.8 | 42.4 |
+| hutsar | array | 1 | 4.9 | 4.89 | 4.3 | 4.6 | 4.9 |
+| hutsar | convert | 4 | 38.2 | 9.55 | 46.2 | 44.1 | 52.7 |
+| hutsar | decision | 4 | 20.3 | 5.07 | 21.6 | 18.3 | 37.1 |
+| hutsar | drift | 4 | 8.4 | 2.09 | 7.5 | 12.7 | 12.7 |
+| hutsar | fast | 1 | 10.2 | 10.22 | 9.5 | 9.0 | 9.3 |
+| hutsar | flow | 1 | 1.9 | 1.94 | 2.1 | | |
+| hutsar | model | 64 | 42.1 | 0.66 | 45.1 | 37.2 | 44.4 |
+| hutsar | offset | 208 | 18.9 | 0.09 | 23.7 | 20.1 | 25.6 |
+| hutsar | seqbench | 1 | 0.5 | 0.45 | 0.6 | | |
+| hutsar | seqreset | 1 | 0.0 | 0.00 | 0.0 | | |
+| hutsar_array | levels | 3 | 68.2 | 22.74 | 75.8 | 70.4 | 89.1 |
+| all | | 296 | 258.9 | | 280.6 | 257.2 | 318.3 |
 
-The total is 11.8 % below that of run "CI ac835a6", and 12.6 % below without the sequencer's
-three new benches (277.9 core-minutes), so the fifth asked for is not met in this run. The drift
-bench now runs four copies of the track-and-hold side by side and ends its tests while the array
-still holds its stack, and fell from 12.7 to 7.5 core-minutes. Every other bench ran the same
-decks as in run "CI 58fb70c", with nothing else on the machine, and took 5 to 22 % longer a run
-(the model bench 22 %, the decision and offset benches 18 %), but for the array bench, which took
-6 % less. This machine's speed thus moves a run's time by up to a fifth between checks. The
-drift bench's saving alone, taken from the total of run "CI 58fb70c", would give 252.0
-core-minutes, 20.8 % below run "CI ac835a6"; that figure is arithmetic, not a run.
+The total of run "CI 3aa7da7 alone" is 18.7 % below that of run "CI ac835a6", and 19.4 % below
+without the sequencer's three new benches (256.5 core-minutes); run "CI 9129b96" gave 11.8 and
+12.7 %. Neither meets the fifth asked for. The drift bench now runs four copies of the
+track-and-hold side by side and ends its tests while the array still holds its stack, and took
+7.5 and 8.4 core-minutes against 12.7 before. The other benches ran the same decks in all three
+runs since "CI 58fb70c", and a bench's time a run moved by up to a fifth between them (convert
+9.55, 11.55 and 11.03 minutes; model 0.66, 0.71 and 0.58), with nothing else on the machine, so
+this machine's speed decides the last few percent. The agree bench's transistor half repeats the
+convert deck (about 40 core-minutes), but benches share no results, so it stays.
 
-The planted faults took 2048 s of wall time after the rows, most of it the 64 model runs of
-compensation_wrong_size one after another (about 32 s each), since signoff divides a
-configuration's processes among its faults and 5 among 3 gives 1. The Makefile now gives the
-array's configuration two processes, whose three levels runs then end within the converter's
-rows and faults, and the converter's six, so that each fault gets two. The whole check is about
-280.6 core-minutes of rows and some 40 of faults, so a 2-core machine as fast as this one would
-need at least 2.7 hours, more than the two hours that a check may take. That is listed in
-signoff/pending (check_two_cores).
+The planted faults took about 40 core-minutes more. The whole check is thus about 300
+core-minutes, and a 2-core machine as fast as this one would need at least two and a half hours,
+more than the two hours that a check may take. That is listed in signoff/pending
+(check_two_cores).
 
 The earlier history: the first check with the model (run "CI 31a6728") took 1860 s, 31 minutes,
 and failed on one ss_cold sample of the model bench (failure note 25). The check first took 30
