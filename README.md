@@ -110,7 +110,7 @@ Two commands set up and use the converter on a fresh machine with the kit under 
 
 `make convert` ends with a table like the one below, which it printed in a fresh clone of commit
 6eacbfa with an empty home folder (schematic comparator and track-and-hold, extracted array,
-2026-12-26); the run "CI 58fb70c" gave the same codes and power at tt:
+2026-12-26); the runs "CI 58fb70c" and "CI 9129b96" gave the same codes and power at tt:
 
 ```
 input (mV)  code  expected  error (LSB)
@@ -195,24 +195,24 @@ are eight cores, and that fault two (section 7).
 
 ### 4.3 Model
 
-The model rows at every corner, each the worst of 16 fixed-seed mismatch samples, with the
-model's parameters from its block decks at that corner and sample (section 5), and the codes of
-the agree bench, which converts the five acceptance inputs on transistors (extracted array) and in
-the model from its own parameters, without mismatch.
+The model rows at every corner from the run "CI 9129b96", each the worst of 16 fixed-seed
+mismatch samples, with the model's parameters from its block decks at that corner and sample
+(section 5), and the codes of the agree bench, which converts the five acceptance inputs on
+transistors (extracted array) and in the model from its own parameters, without mismatch.
 
 | corner | model DNL (LSB) | model INL (LSB) | transistor codes | model codes |
 |---|---|---|---|---|
-| tt | 0.374 | 0.491 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ss_cold | 0.373 | 0.491 | 2 16 32 47 61 | 2 16 32 47 61 |
-| ss_hot | 0.373 | 0.415 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ff_hot | 0.389 | 0.449 | 2 16 32 48 62 | 2 16 32 47 62 |
+| tt | 0.377 | 0.475 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ss_cold | 0.376 | 0.475 | 2 16 32 47 61 | 2 16 32 47 61 |
+| ss_hot | 0.314 | 0.408 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ff_hot | 0.386 | 0.420 | 2 16 32 48 62 | 2 16 32 47 62 |
 
 The model's DNL and INL lie within the rows' 0.5 and 0.75 LSB everywhere, and its INL within
 the stretch row's 0.5 LSB. In the model the five inputs convert to their own codes at tt, ss_cold
 and ss_hot, and at ff_hot the code-61 input reads 62. On transistors the code-61 input reads 62
 at three corners and the code-47 input 48 at ff_hot (datasheet, section 5). No code differs by
-more than 1 LSB between the two. One ss_cold sample's array deck stopped on its time step and ran
-again with the trapezoidal rule (failure note 25).
+more than 1 LSB between the two. One ss_cold sample's array deck (sample 6) stopped on its time
+step and ran again with the trapezoidal rule (failure note 25).
 
 The model's 63 forced levels were compared with the levels bench's on transistors (extracted
 array, relative tolerance 1e-4), each from its own parameters at the same corner without
