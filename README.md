@@ -386,6 +386,15 @@ runs since "CI 58fb70c", and a bench's time a run moved by up to a fifth between
 this machine's speed decides the last few percent. The agree bench's transistor half repeats the
 convert deck (about 40 core-minutes), but benches share no results, so it stays.
 
+The last check, run "CI db87de9" (`.ci/run` in a fresh clone of commit db87de9 with the shared
+lock beside it, 2026-12-26, six and two processes), took 2811 s (46.9 minutes) and ended the
+same way, lock passed, with every figure of both configurations equal to the two runs above. Its
+core time was agree 39.2, array 4.6, convert 40.1, decision 17.5, drift 7.3, fast 8.7, flow 2.0,
+model 34.5, offset 20.8, seqbench 0.4, seqreset 0.0 and levels 63.5 core-minutes, 238.5 in all:
+25.1 % below run "CI ac835a6", with the same decks as run "CI 3aa7da7 alone". Of the three
+checks of this release, one meets the fifth and two miss it, so the margin rests on the
+machine's speed of the day.
+
 The planted faults took about 40 core-minutes more. The whole check is thus about 300
 core-minutes, and a 2-core machine as fast as this one would need at least two and a half hours,
 more than the two hours that a check may take. That is listed in signoff/pending
