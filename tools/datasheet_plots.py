@@ -25,14 +25,8 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_hot
 SAMPLES = 16
 
 
-def transcript(path):
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
-    return path.read_text(errors="replace")
-
-
 def ramp(folder):
-    inputs, codes = measure.read_ramp(transcript(folder / "ramp.txt"))
+    inputs, codes = measure.read_ramp(measure.transcript(folder / "ramp.txt"))
     return inputs, codes, measure.ramp_linearity(inputs, codes)
 
 
@@ -52,7 +46,7 @@ def array_linearity(array_run, out, run_name):
         log = array_run / "spec" / "levels" / corner / "run.log"
         if not log.is_file():
             continue
-        result = measure.linearity(measure.read_levels(transcript(log)))
+        result = measure.linearity(measure.read_levels(measure.transcript(log)))
         transitions = np.arange(1, measure.TRANSITIONS + 1)
         top.step(transitions[1:], result.dnl, where="mid", color=COLOURS[corner], lw=1,
                  label=corner)
@@ -118,9 +112,7 @@ def transfer(converter_run, out, run_name):
     error.step(inputs * 1000, codes - ideal, where="post", color="black", lw=0.6)
     for corner in CORNERS:
         log = converter_run / "spec" / "convert" / corner / "run.log"
-        if not log.is_file():
-            raise measure.MeasureError(f"{log} is missing")
-        conversion_inputs, conversion_codes = measure.read_conversions(transcript(log))
+        conversion_inputs, conversion_codes = measure.read_conversions(measure.transcript(log))
         conversion_inputs = np.asarray(conversion_inputs)
         whole.plot(conversion_inputs * 1000, conversion_codes, "o", ms=5, mfc="none",
                    color=COLOURS[corner], label=f"transistors, {corner}")
