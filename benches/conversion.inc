@@ -47,10 +47,13 @@ Ceoc     eoc      0        10f
 
 .csparam tclk = {tclk}
 .csparam nconv = {nconv}
-* Steps of at most 0.5 ns: at the default of one print step (0.1 ns) the five conversions took
+* Steps of at most 1 ns: at the default of one print step (0.1 ns) the five conversions took
 * 70000 time points, and 0.5 ns moved every code-centre figure at every corner by under 0.01 mV
-* in half the time (failure note 19).
-.tran 0.1n {t0 + nconv*tc + 2*tclk} 0 0.5n
+* in half the time (failure note 19). 1 ns against 0.5 ns (`signoff sim` of convert at tt and
+* ss_cold, 2026-12-26): the same codes, power within 0.002 uW, held inputs and trial levels
+* within 0.009 mV; one conversion at tt took 6074 time points against 7040, 11 % less time.
+* Most points fall in the 2 ns after each clock edge, which no step limit sets.
+.tran 0.1n {t0 + nconv*tc + 2*tclk} 0 1n
 
 .control
 set num_threads=1

@@ -120,11 +120,14 @@ foreach level 0.0125 0.3 0.5 0.6 0.7875
     alterparam overdrive = $&overdrive
     reset
 
-    * Only the run that reads power goes on through the latch's reset.
+    * Only the run that reads power goes on through the latch's reset. Steps of at most
+    * 0.5 ns, where the print step alone held them to 0.1 ns: at tt the worst delay moved from
+    * 1.286 to 1.291 ns and the latch's power from 2.012 to 2.009 uW, in 2.1 minutes against
+    * 4.3 side by side (`signoff sim` at tt, 2026-12-26); at ss_cold 1.682 against 1.682 ns.
     if ($level = 0.5) & ($sign > 0)
-      tran 0.1n 205n
+      tran 0.1n 205n 0 0.5n
     else
-      tran 0.1n 140n
+      tran 0.1n 140n 0 0.5n
     end
 
     * X before the measured strobe

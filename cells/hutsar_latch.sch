@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {M1, M2: 16 um2 for 1.4 mV pair sigma, divided
-by the preamp gain of 3.5 at ff, 125 C, 1.08 V
-MT: clocked tail, decision within 1 ns at ss} -100 470 0 0 0.2 0.2 {}
-T {M3, M4: 2 um2, short for fast regeneration
-(2 um by 1 um gave more offset)
-M5, M6: 2 um2, as M3 and M4} 330 470 0 0 0.2 0.2 {}
+T {M1, M2: 8 um2 at W/L 32, whose gm over the
+cross-coupled pairs keeps their mismatch off
+the input (16 um by 1 um gave more offset)
+MT: clocked tail, decision within 2 ns at ss} -100 470 0 0 0.2 0.2 {}
+T {M3, M4: 4 um2, short for fast regeneration;
+at 2 um2 the latch held most of the offset
+at ff, 125 C, 1.08 V (failure note 30)
+M5, M6: 4 um2, as M3 and M4} 330 470 0 0 0.2 0.2 {}
 T {MR1 to MR4: reset to VDD, MR3 and MR4
 clear the memory on X1 and X2
 CWO1, CWO2: latch node wires} 760 470 0 0 0.2 0.2 {}
@@ -30,41 +32,41 @@ C {iopin.sym} -100 -440 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -100 440 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 1 {name=M5
 l=0.5u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -100 0 0 {name=M6
 l=0.5u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 60 0 1 {name=M3
 l=0.5u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 0 {name=M4
 l=0.5u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=M1
-l=1u
+l=0.5u
 w=16u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 1 {name=M2
-l=1u
+l=0.5u
 w=16u
 ng=2
 m=1

@@ -431,5 +431,42 @@ sample 4 of the offset bench stopped with "timestep too small" on the supply nod
 (run "crossings offset 9129b96"). The bisection had already printed the offset (1.65 mV), so
 the stop came in one of the two transients that read the input charge with the strobe held low.
 signoff voids a run on any ngspice error, so that level has 15 samples at that crossing. The
-four corners of the check are not affected in run "CI 9129b96". The cause was not found, and
-the case is not mended in this release; it is listed in signoff/pending.
+four corners of the check are not affected in run "CI 9129b96". The cause was not found. With
+the latch of note 30 the same 384 runs at the six crossings all ran through (run "crossings
+latch", 2026-12-26), that case included; the case is no longer seen, but as its cause is not
+known it is not counted as mended.
+
+30. The latch held most of the offset at ff devices, 125 C and 1.08 V
+======================================================================
+
+At ff devices, wcs passives, 125 C and 1.08 V with the input at 787.5 mV the offset sigma was
+3.21 mV (run "crossings offset 9129b96"), and 4.07 mV on the draw before note 28: the point had
+no margin to the 4 mV of the offset row. Copies of the design with the kit's mismatch switched
+off (mm_ok=0) on all devices but one group, 16 samples each at that point, gave 1.37 mV for the
+latch's input pair, 2.38 mV for its NMOS cross-coupled pair, 0.76 mV for its PMOS pair, 0.12 mV
+for its reset devices and 0.18 mV for its SR latch, 2.86 mV for the latch in quadrature, against
+1.21 mV for the preamplifier's NMOS pair, 0.52 mV for its fold mirrors, 0.35 mV for its loads,
+0.27 mV for the steering device, 0.15 mV for its PMOS pair and 0.13 mV for its bias, 1.40 mV
+for the preamplifier. The sum in quadrature, 3.18 mV, is close to the whole. So the latch's own
+offset was divided by far less than the preamplifier's DC gain of about 3 there: its input pair
+alone came to the input at 1.37 mV where its 1.38 mV of threshold mismatch divided by 3 would
+give 0.46 mV.
+
+Variants of the latch at that point, each on the same draw as the landed design (16 samples):
+cross-coupled NMOS pair at 4 um2 (8 um by 0.5 um) 2.68 mV; both cross-coupled pairs at 4 um2
+2.58 mV; the same with the input pair at 16 um by 0.5 um in place of 16 um by 1 um 2.49 mV;
+the input pair at 24 um by 1 um with the NMOS cross-coupled pair at 4 um2 2.46 mV; the input
+pair at 32 um by 1 um alone 2.90 mV; both cross-coupled pairs at 4 um2 with the input pair at
+8 um by 1 um 2.85 mV; the cross-coupled NMOS pair at 0.13 um length 5.12 mV. The
+preamplifier's NMOS pair at 24 um by 0.5 um gave 4.17 mV and at 12 um by 1 um 3.00 mV, and both
+added about 20 fF to the load on X, so it was left as it is.
+
+The latch now has cross-coupled pairs of 4 um2 (8 um by 0.5 um in two fingers) and an input
+pair of 16 um by 0.5 um (8 um2, W/L 32). The input pair's gate area is half of what it was, so
+the preamplifier's outputs, whose recovery bounds the latch (note 27), carry less. At the four
+corners the offset sigma is 1.79 to 2.71 mV and the row crossing_offset 2.34 mV (`signoff sim`
+of the offset bench, 16 samples), and the decision time 1.25 to 1.80 ns against 1.29 to
+1.88 ns (the decision bench with steps of at most 0.5 ns against 0.1 ns, which alone moves it
+by about 5 ps). At the six crossings (run "crossings latch") the offset sigma is at most 2.75 mV at the
+three levels and 2.05 to 2.49 mV at 1.08 V and 787.5 mV, where ff devices, wcs passives and
+125 C give the 2.49 mV; the decision time is 1.33 to 1.62 ns.
