@@ -266,15 +266,18 @@ that now covers it are listed below.
    * - 24
      - serious
      - Offset sigma 4.22 mV at ff devices, 125 C and 1.08 V with the input at 787.5 mV, over
-       the 4 mV of the offset row. The latch's input pair is 16 um2 and its cross-coupled pairs
-       2 um2 (design failure 27). The case is the row crossing_offset.
+       the 4 mV of the offset row. The latch's input pair was 16 um2 and its cross-coupled
+       pairs 2 um2 (design failure 27), and are now 8 and 4 um2 (design failure 30). The case is
+       the row crossing_offset.
      - offset bench, rows offset_sigma and crossing_offset; offset and decision benches at the
        six crossings
      - Met in run "CI 58fb70c": offset sigma at most 2.98 mV at the four corners and 3.73 mV in
        the row crossing_offset, which misses the aim of 3.2 mV. Met in run "CI 9129b96" on a new
-       draw of the same circuit (design failure 28): at most 2.80 and 2.98 mV. At ff devices,
-       wcs passives, 125 C and 1.08 V the offset is 4.07 mV on the earlier draw and 3.21 mV on
-       the present one, which stays listed.
+       draw of the same circuit (design failure 28): at most 2.80 and 2.98 mV, but 3.21 mV at ff
+       devices, wcs passives, 125 C and 1.08 V (4.07 mV on the earlier draw). The latch's
+       cross-coupled pairs at 4 um2 and its input pair at 16 um by 0.5 um (design failure 30)
+       give at most 2.71 and 2.34 mV in run "CI d0be60e", and at the six crossings at most
+       2.75 mV, 2.49 mV at that point (run "crossings latch"), within the aim.
    * - 25
      - minor
      - ``expected_code`` in tools/measure.py took VREF apart from the LSB that its siblings

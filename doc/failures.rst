@@ -404,8 +404,8 @@ ss_cold case, with 5.4 mV of the old decision left. Cross-coupled devices of 2 u
 
 With this latch the six crossings gave at most 3.73 mV (run "crossings comparator 58fb70c"), but
 the same setting of 1.08 V and 787.5 mV at ff devices, 125 C and wcs passives gave 4.07 mV. That
-point stays listed in signoff/pending, since the latch cannot grow further without a faster
-preamplifier.
+point was listed in signoff/pending, since a larger input pair slows the preamplifier's
+recovery; note 30 took the latch's mismatch down another way and took it off the list.
 
 28. Redrawn schematics changed every mismatch sample
 ====================================================

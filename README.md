@@ -35,15 +35,15 @@ characteristics at every corner, the linearity, the power and the layout.
 
 ## 2. Results
 
-The rows below come from the run "CI 9129b96": `.ci/run` in a fresh clone of commit 9129b96
-with the shared lock beside it, on 2026-12-26, 4615 s on 8 cores, both configurations at once.
+The rows below come from the run "CI d0be60e": `.ci/run` in a fresh clone of commit d0be60e
+with the shared lock beside it, on 2026-12-26, 4014 s on 8 cores, both configurations at once,
+with the four runs of `make model-levels` (section 4.3) on the same machine for its first hour.
 Both ended SIGNOFF PASS: hutsar_array with DRC, LVS, array_dnl and the layout fault, and hutsar
 with every row of the specification met and its three planted faults caught. Every bench that
 holds the array simulated its extracted netlist (capacitance only); the track-and-hold and the
-comparator are schematics, and the offset bench holds no array. The fresh-clone run with nothing
-beside it, "CI 3aa7da7 alone" (3092 s), gave every figure of both configurations equal to these
-(section 7). The datasheet gives the characteristics by corner, the linearity, the transfer, the
-power and the crossings of the ranges.
+comparator are schematics, and the offset bench holds no array. The datasheet gives the
+characteristics by corner, the linearity, the transfer, the power and the crossings of the
+ranges.
 
 ### 2.1 Converter rows
 
@@ -59,13 +59,13 @@ the row's bench simulated the extracted array.
 |---|---|---|---|---|---|---|---|---|
 | converts_tt | <= 1 | LSB | 1 |  |  |  | extracted array | met |
 | code_centres | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
-| offset_sigma | <= 4 | mV | 2.798 | 2.754 | 2.747 | 2.57 | schematic | met |
-| decision_time | <= 10 | ns | 1.286 | 1.682 | 1.885 | 1.551 | extracted array | met |
+| offset_sigma | <= 4 | mV | 2.71 | 2.643 | 2.588 | 2.525 | schematic | met |
+| decision_time | <= 10 | ns | 1.254 | 1.716 | 1.796 | 1.439 | extracted array | met |
 | hold_drift | <= 6 | mV |  |  |  | 4.093 | extracted array | met |
 | level_drift | <= 6 | mV |  |  |  | 0.8912 | extracted array | met |
-| power | <= 60 | uW | 37.2 |  |  |  | extracted array | met |
-| model_dnl | <= 0.5 | LSB | 0.3769 | 0.3763 | 0.3139 | 0.3862 | extracted array | met |
-| model_inl | <= 0.75 | LSB | 0.4746 | 0.4746 | 0.4081 | 0.4205 | extracted array | met |
+| power | <= 60 | uW | 37.18 |  |  |  | extracted array | met |
+| model_dnl | <= 0.5 | LSB | 0.3769 | 0.3737 | 0.3139 | 0.3848 | extracted array | met |
+| model_inl | <= 0.75 | LSB | 0.4914 | 0.4786 | 0.4044 | 0.4494 | extracted array | met |
 | agreement | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | RTL with the model | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | RTL | met |
@@ -73,10 +73,10 @@ the row's bench simulated the extracted array.
 | flow_setup_slack | >= 0 | ns | 4.984 |  |  |  | routed sequencer | met |
 | flow_hold_slack | >= 0 | ns | 0.1311 |  |  |  | routed sequencer | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed sequencer | met |
-| model_inl_stretch | <= 0.5 | LSB | 0.4746 | 0.4746 | 0.4081 | 0.4205 | extracted array | met (stretch, printed only) |
+| model_inl_stretch | <= 0.5 | LSB | 0.4914 | 0.4786 | 0.4044 | 0.4494 | extracted array | met (stretch, printed only) |
 | fast_convert | <= 1 | LSB | 1 |  |  |  | extracted array | met (stretch, printed only) |
-| all_ones_levels | <= 3.125 | mV | 2.15 |  |  |  | extracted array | met |
-| crossing_offset | <= 4 | mV |  |  |  | 2.98 | schematic | met |
+| all_ones_levels | <= 3.125 | mV | 2.151 |  |  |  | extracted array | met |
+| crossing_offset | <= 4 | mV |  |  |  | 2.341 | schematic | met |
 | track_settling | <= 1 | mV | 0.0308 | 0.5811 | 0.1825 | 0.09963 | extracted array | met |
 
 ### 2.2 Array rows
@@ -86,18 +86,18 @@ bench, judged on the extracted layout.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| array_dnl | <= 0.5 | LSB | 0.2922 | 0.2966 |  | 0.3339 | extracted array | met |
+| array_dnl | <= 0.5 | LSB | 0.2926 | 0.2985 |  | 0.3344 | extracted array | met |
 
-The redrawn schematics of the track-and-hold, the preamplifier and the latch hold the same
-devices as before but in another order, and the kit draws each device's mismatch in netlist
-order, so every mismatch sample of this run is a new draw (design failure note 28). The offset
-sigma at the four corners came out at 2.57 to 2.80 mV against 2.94 to 2.98 mV in run
-"CI 58fb70c", and the row crossing_offset at 2.98 mV against 3.73 mV, with no circuit changed.
-A sigma from 16 samples varies by about 18 % (one standard error), so these figures do not show
-that the aim of 3.2 mV at the crossing is met. The items still listed in signoff/pending are the
-project's own: the model's levels at ss_hot (section 4.3), the offset at ff devices, wcs
-passives and 1.08 V and an offset run that stopped at one crossing (datasheet, section 9), and
-the check's time on two cores (section 7).
+The latch's cross-coupled pairs grew from 2 to 4 um2 and its input pair went from 16 um by 1 um
+to 16 um by 0.5 um (design failure note 30): at ff devices, wcs passives, 125 C and 1.08 V with
+the input at 787.5 mV the latch's own mismatch had set most of the offset, 3.21 mV there. The
+offset sigma at the four corners is now 2.53 to 2.71 mV (2.57 to 2.80 mV in run "CI 9129b96")
+and the row crossing_offset 2.34 mV (2.98 mV), the decision time 1.25 to 1.80 ns (1.29 to
+1.88 ns, where the decision bench still took steps of 0.1 ns, about 5 ps of the change); the
+same draw of mismatch samples is used as in that run. At the six crossings of
+the ranges the offset sigma is at most 2.75 mV and 2.49 mV at that point (datasheet, section
+9), within the aim of 3.2 mV. The items still listed in signoff/pending are the project's own:
+the model's levels at ss_hot (section 4.3) and the check's time on two cores (section 7).
 
 ## 3. Use
 
@@ -110,7 +110,8 @@ Two commands set up and use the converter on a fresh machine with the kit under 
 
 `make convert` ends with a table like the one below, which it printed in a fresh clone of commit
 6eacbfa with an empty home folder (schematic comparator and track-and-hold, extracted array,
-2026-12-26); the runs "CI 58fb70c" and "CI 9129b96" gave the same codes and power at tt:
+2026-12-26); the runs "CI 58fb70c", "CI 9129b96" and "CI d0be60e" gave the same codes and
+power at tt (37.18 uW in the last):
 
 ```
 input (mV)  code  expected  error (LSB)
@@ -169,7 +170,7 @@ corners with their extracted parasitics scaled by 1.11 and 0.89 and a 5 % derate
 late 1.05 (flow/timing.tcl). The clock is constrained at 32 MHz, the 2 MS/s mode, so 16 MHz has
 twice the margin (flow/hutsar_seq.sdc).
 
-In the run "CI 9129b96" the bench made 34,997 checks over its 80 conversions with no failure,
+In the run "CI d0be60e" the bench made 34,997 checks over its 80 conversions with no failure,
 and the reset test read no unknown output in its 100 samples. The routed sequencer has 277 cells
 (4,324 um2 of cells in a 100 um square core) and no routing or antenna violation, with a worst
 setup slack of 4.98 ns (slow corner) and a worst hold slack of 0.131 ns (fast corner) at the 5 %
@@ -183,32 +184,33 @@ bug; `signoff run` applies it to a copy of the project and checks that a passing
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | compensation_wrong_step | hutsar | X's largest compensation capacitor labelled to step node S2 in place of S1 in the schematic, which the layout follows | row all_ones_levels (array bench, tt, extracted array): 96.5 mV against 3.125 mV, with trial levels 2 to 6 about 96 mV high |
-| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array): 1.94 to 2.24 LSB over all 64 runs against 0.5 LSB |
+| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array): 1.91 to 2.24 LSB over all 64 runs against 0.5 LSB |
 | late_decision | hutsar | the comparator's output taken through a resynchronising flop before the bit register, so that each bit comes a clock late | row sequencer_bench (sequencer bench around the model): 1953 failed checks against 0 |
 | layout_wrong_island | hutsar_array | every pair's top-plate down-wire named after the unit of its column's lower pair, so that six units' upper pairs join their mirror unit's top plate | LVS of hutsar_array |
 
-In the run "CI 9129b96" all four faults were caught, with the figures above from the faulty
-copies. The converter's three took 2048 s together and the layout's 7 s. signoff divides the
-configuration's processes among its faults, so the model bench's fault ran its 64 runs on one
-process there; the Makefile now gives the converter's configuration six processes where there
-are eight cores, and that fault two (section 7).
+In the run "CI d0be60e" all four faults were caught, with the figures above from the faulty
+copies (compensation_wrong_size 1.91 to 2.24 LSB there, 1.94 to 2.24 LSB with the latch before
+failure note 30). The converter's three took 1222 s together and the layout's 5 s. signoff
+divides the configuration's processes among its faults, so with six processes the model bench's
+fault runs its 64 runs on two.
 
 ### 4.3 Model
 
-The model rows at every corner from the run "CI 9129b96", each the worst of 16 fixed-seed
+The model rows at every corner from the run "CI d0be60e", each the worst of 16 fixed-seed
 mismatch samples, with the model's parameters from its block decks at that corner and sample
 (section 5), and the codes of the agree bench, which converts the five acceptance inputs on
 transistors (extracted array) and in the model from its own parameters, without mismatch.
 
 | corner | model DNL (LSB) | model INL (LSB) | transistor codes | model codes |
 |---|---|---|---|---|
-| tt | 0.377 | 0.475 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ss_cold | 0.376 | 0.475 | 2 16 32 47 61 | 2 16 32 47 61 |
-| ss_hot | 0.314 | 0.408 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ff_hot | 0.386 | 0.420 | 2 16 32 48 62 | 2 16 32 47 62 |
+| tt | 0.377 | 0.491 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ss_cold | 0.374 | 0.479 | 2 16 32 47 61 | 2 16 32 47 61 |
+| ss_hot | 0.314 | 0.404 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ff_hot | 0.385 | 0.449 | 2 16 32 48 62 | 2 16 32 47 62 |
 
 The model's DNL and INL lie within the rows' 0.5 and 0.75 LSB everywhere, and its INL within
-the stretch row's 0.5 LSB. In the model the five inputs convert to their own codes at tt, ss_cold
+the stretch row's 0.5 LSB (0.491 at a tt sample, 0.475 with the latch before failure note
+30). In the model the five inputs convert to their own codes at tt, ss_cold
 and ss_hot, and at ff_hot the code-61 input reads 62. On transistors the code-61 input reads 62
 at three corners and the code-47 input 48 at ff_hot (datasheet, section 5). No code differs by
 more than 1 LSB between the two. One ss_cold sample's array deck (sample 6) stopped on its time
@@ -216,21 +218,22 @@ step and ran again with the trapezoidal rule (failure note 25).
 
 The model's 63 forced levels were compared with the levels bench's on transistors (extracted
 array, relative tolerance 1e-4), each from its own parameters at the same corner without
-mismatch, by the bench model_levels of `make model-levels` on the tree of commit 527f6b2 (run
-"model-levels 527f6b2", `signoff sim` one corner a process, 2026-12-26, 35 to 40 minutes a
-corner). Both take the held input at the centre of the code between two transitions. The
+mismatch, by the bench model_levels of `make model-levels` on the tree of commit d0be60e (run
+"model-levels d0be60e", `signoff sim` one corner a process, 2026-12-26, about 55 minutes a corner
+beside the check of run "CI d0be60e"). Both take the held input at the centre of the code between two transitions. The
 largest differences, model less transistors, are given below.
 
 | corner | largest difference (LSB) | at transition | mean difference (LSB) | rms about the mean (LSB) |
 |---|---|---|---|---|
-| tt | 0.239 | 23 | +0.124 | 0.072 |
-| ss_cold | 0.185 | 17 | +0.070 | 0.068 |
-| ss_hot | 0.270 | 31 | +0.159 | 0.052 |
-| ff_hot | 0.158 | 25 | +0.026 | 0.086 |
+| tt | 0.239 | 23 | +0.124 | 0.071 |
+| ss_cold | 0.184 | 17 | +0.070 | 0.068 |
+| ss_hot | 0.271 | 31 | +0.160 | 0.052 |
+| ff_hot | 0.157 | 25 | +0.026 | 0.085 |
 
-ss_hot misses the 0.25 LSB beyond which a difference is a model fault to mend, as it did before
-the latch and the levels bench changed (0.273 LSB in run "model-levels aa79186", 0.271 in run
-"model_levels ss_hot 4c775e3"), and stands in signoff/pending. Most of it is an offset common to
+ss_hot misses the 0.25 LSB beyond which a difference is a model fault to mend, as it did with
+the latch before failure note 30 (0.270 LSB in run "model-levels 527f6b2", whose other corners
+were within 0.001 LSB of these) and before the levels bench changed (0.273 LSB in run
+"model-levels aa79186"), and stands in signoff/pending. Most of it is an offset common to
 all levels, which moves no DNL or INL (failure note 23); about the mean the model follows the
 transistors within 0.09 LSB rms at every corner.
 
@@ -238,7 +241,7 @@ transistors within 0.09 LSB rms at every corner.
 
 `make mismatch` ran the levels bench at tt under seeds 1 to 4, and the whole converter at the
 five acceptance inputs under seeds 1 and 2, each beside its nominal run (run "mismatch",
-2026-12-25, schematic). The seeds are signoff's fixed sample numbers.
+2026-12-25, schematic, with the latch before failure notes 27 and 30). The seeds are signoff's fixed sample numbers.
 
 Levels bench at tt (hutsar_array configuration, relative tolerance 1e-3):
 
@@ -269,7 +272,8 @@ The worst code error is 1 LSB (nominal and seed 1), within the 1 LSB of the code
 The levels bench at tt puts the array's three largest INL errors at transitions 21 (+0.255 LSB),
 8 (+0.251) and 9 (+0.250). `make transitions` converted the centres of the codes on both sides
 of them, 7, 8, 9, 20 and 21, through the whole converter at tt with 5 kohm of source resistance
-(benches/transitions.sp, run "transitions", 2026-12-25, schematic): they read 7, 8, 9, 20 and 21,
+(benches/transitions.sp, run "transitions", 2026-12-25, schematic, with the latch before failure
+notes 27 and 30): they read 7, 8, 9, 20 and 21,
 no code error.
 
 ## 5. Model
