@@ -257,11 +257,12 @@ that now covers it are listed below.
        offset bench strobes at 8 ns in place of 20 ns, and the levels bench runs 32 conversions
        in place of 63. Both configurations run one process a core.
      - core time of each bench, printed by `make check`
-     - Reduced, short of a fifth: 257.2 core-minutes in run "CI 58fb70c", 280.6 in run
-       "CI 9129b96" and 258.9 in run "CI 3aa7da7 alone" against 318.3 in run "CI ac835a6" on
-       the same machine, 19.2, 11.8 and 18.7 % less (README, Run time). The drift bench fell
-       from 12.7 to 7.5 and 8.4 core-minutes; the other benches, with the same decks, moved by up
-       to a fifth a run between checks. A 2-core machine would still need more than two hours,
+     - Reduced: 236.2 core-minutes in run "CI 7b0e2c0 alone" and 238.5 in run "CI db87de9"
+       against 318.3 in run "CI ac835a6" on the same machine, 25.8 and 25.1 % less, but 268.1
+       (15.8 % less) in the release run "release d0be60e" with the decks of the first, where
+       every untouched bench ran 12 to 28 % slower (README, Run time). The drift bench runs four
+       track-and-hold copies at once, the decision bench takes steps of up to 0.5 ns and the
+       conversion decks up to 1 ns. A 2-core machine would still need more than two hours,
        which stays listed.
    * - 24
      - serious

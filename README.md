@@ -348,61 +348,53 @@ missed by it at ff_hot (datasheet, section 6), where the row's 0.5 LSB is met.
 
 ## 7. Run time
 
-The run "CI 3aa7da7 alone", `.ci/run` in a fresh clone of commit 3aa7da7 with nothing beside it
-(2026-12-26), took 3092 s (51.5 minutes) on 8 cores, build and tests included, and ended the
-same way as run "CI 9129b96": both configurations SIGNOFF PASS, the lock not applicable, every
-row met and all four faults caught, with every figure of both configurations equal to that run.
-Its Makefile gave the converter's configuration six processes and the array's two. The
-converter's rows took 1974 s and its three faults 1070 s after them. The array's three levels
-runs took 22.7 minutes on average, two at a time, and ended within the converter's faults. The
-run "CI 9129b96" (with the shared lock beside it, 4615 s) gave the converter five processes and
-the array three; its rows took 2516 s and its faults 2048 s, most of it the 64 model runs of
-compensation_wrong_size one after another (about 32 s each), because signoff divides a
-configuration's processes among its faults and 5 among 3 gives 1.
+The last check, run "CI 7b0e2c0 alone" (`.ci/run` in a fresh clone of commit 7b0e2c0 with
+nothing beside it, 2026-12-26, six and two processes), took 2914 s (48.6 minutes) on 8 cores,
+build and tests included. Both configurations ended SIGNOFF PASS, the lock not applicable, with
+every figure of both configurations equal to run "CI d0be60e" (section 2), whose commit differs
+from it only in the documents. The converter's rows took 1766 s and its three faults 1101 s
+after them; the array's three levels runs took 22.1 minutes on average, two at a time. Run
+"CI d0be60e" (4014 s) ran beside the four runs of `make model-levels`, so its time and core
+time are not comparable. The run "release d0be60e", `signoff run --release` on both
+configurations in a fresh clone of d0be60e with the shared lock beside it, took 3254 s with the
+build and ended SIGNOFF PASS for both.
 
-The core time of each bench, as `make check` prints it, is given below for both runs beside the
-runs "CI 58fb70c" (3628 s, 5 and 3 processes) and "CI ac835a6" (3198 s, 6 and 3 processes), all
-on this machine on 2026-12-26.
+Since run "CI db87de9" the decision bench takes steps of at most 0.5 ns, where its print step had
+held them to 0.1 ns (2.1 against 4.3 minutes at tt side by side, the delay within 5 ps), and the
+conversion decks of convert, fast and the agree bench steps of at most 1 ns in place of 0.5 ns
+(one conversion in 11 % less time side by side, codes equal, levels within 0.009 mV). The core
+time of each bench, as `make check` prints it (the release run's from the same tool on its run
+folders), is given below beside earlier checks on this machine, all on 2026-12-26.
 
-| configuration | bench | runs | core-minutes in "CI 3aa7da7 alone" | minutes a run | in "CI 9129b96" | in "CI 58fb70c" | in "CI ac835a6" |
-|---|---|---|---|---|---|---|---|
-| hutsar | agree | 4 | 45.3 | 11.33 | 44.3 | 40.8 | 42.4 |
-| hutsar | array | 1 | 4.9 | 4.89 | 4.3 | 4.6 | 4.9 |
-| hutsar | convert | 4 | 38.2 | 9.55 | 46.2 | 44.1 | 52.7 |
-| hutsar | decision | 4 | 20.3 | 5.07 | 21.6 | 18.3 | 37.1 |
-| hutsar | drift | 4 | 8.4 | 2.09 | 7.5 | 12.7 | 12.7 |
-| hutsar | fast | 1 | 10.2 | 10.22 | 9.5 | 9.0 | 9.3 |
-| hutsar | flow | 1 | 1.9 | 1.94 | 2.1 | | |
-| hutsar | model | 64 | 42.1 | 0.66 | 45.1 | 37.2 | 44.4 |
-| hutsar | offset | 208 | 18.9 | 0.09 | 23.7 | 20.1 | 25.6 |
-| hutsar | seqbench | 1 | 0.5 | 0.45 | 0.6 | | |
-| hutsar | seqreset | 1 | 0.0 | 0.00 | 0.0 | | |
-| hutsar_array | levels | 3 | 68.2 | 22.74 | 75.8 | 70.4 | 89.1 |
-| all | | 296 | 258.9 | | 280.6 | 257.2 | 318.3 |
+| configuration | bench | runs | core-minutes in "CI 7b0e2c0 alone" | minutes a run | in "release d0be60e" | in "CI db87de9" | in "CI 3aa7da7 alone" | in "CI ac835a6" |
+|---|---|---|---|---|---|---|---|---|
+| hutsar | agree | 4 | 42.5 | 10.62 | 43.4 | 39.2 | 45.3 | 42.4 |
+| hutsar | array | 1 | 4.9 | 4.93 | 5.1 | 4.6 | 4.9 | 4.9 |
+| hutsar | convert | 4 | 37.7 | 9.44 | 45.0 | 40.1 | 38.2 | 52.7 |
+| hutsar | decision | 4 | 7.9 | 1.98 | 9.9 | 17.5 | 20.3 | 37.1 |
+| hutsar | drift | 4 | 7.5 | 1.89 | 9.4 | 7.3 | 8.4 | 12.7 |
+| hutsar | fast | 1 | 9.9 | 9.92 | 9.7 | 8.7 | 10.2 | 9.3 |
+| hutsar | flow | 1 | 2.2 | 2.20 | 2.5 | 2.0 | 1.9 |  |
+| hutsar | model | 64 | 37.7 | 0.59 | 44.2 | 34.5 | 42.1 | 44.4 |
+| hutsar | offset | 208 | 18.8 | 0.09 | 24.1 | 20.8 | 18.9 | 25.6 |
+| hutsar | seqbench | 1 | 0.6 | 0.64 | 0.5 | 0.4 | 0.5 |  |
+| hutsar | seqreset | 1 | 0.0 | 0.01 | 0.0 | 0.0 | 0.0 |  |
+| hutsar_array | levels | 3 | 66.3 | 22.09 | 74.4 | 63.5 | 68.2 | 89.1 |
+| all | | 296 | 236.2 | | 268.1 | 238.5 | 258.9 | 318.3 |
 
-The total of run "CI 3aa7da7 alone" is 18.7 % below that of run "CI ac835a6", and 19.4 % below
-without the sequencer's three new benches (256.5 core-minutes); run "CI 9129b96" gave 11.8 and
-12.7 %. Neither meets the fifth asked for. The drift bench now runs four copies of the
-track-and-hold side by side and ends its tests while the array still holds its stack, and took
-7.5 and 8.4 core-minutes against 12.7 before. The other benches ran the same decks in all three
-runs since "CI 58fb70c", and a bench's time a run moved by up to a fifth between them (convert
-9.55, 11.55 and 11.03 minutes; model 0.66, 0.71 and 0.58), with nothing else on the machine, so
-this machine's speed decides the last few percent. The agree bench's transistor half repeats the
-convert deck (about 40 core-minutes), but benches share no results, so it stays.
+The total of run "CI 7b0e2c0 alone" is 25.8 % below that of run "CI ac835a6", and run
+"CI db87de9" was 25.1 % below it; the release run, with the same decks as "CI 7b0e2c0 alone",
+came to 15.8 % below. Every bench that no change touched ran 12 to 28 % longer a run in the
+release run than in "CI db87de9" (model 0.69 against 0.54 minutes, levels 24.8 against 21.2),
+with nothing else on the machine: this machine's speed moves a check's total by up to a fifth,
+and the fifth rests on it. The agree bench's transistor half repeats the convert deck (about 40
+core-minutes), but benches share no results, so it stays.
 
-The last check, run "CI db87de9" (`.ci/run` in a fresh clone of commit db87de9 with the shared
-lock beside it, 2026-12-26, six and two processes), took 2811 s (46.9 minutes) and ended the
-same way, lock passed, with every figure of both configurations equal to the two runs above. Its
-core time was agree 39.2, array 4.6, convert 40.1, decision 17.5, drift 7.3, fast 8.7, flow 2.0,
-model 34.5, offset 20.8, seqbench 0.4, seqreset 0.0 and levels 63.5 core-minutes, 238.5 in all:
-25.1 % below run "CI ac835a6", with the same decks as run "CI 3aa7da7 alone". Of the three
-checks of this release, one meets the fifth and two miss it, so the margin rests on the
-machine's speed of the day.
-
-The planted faults took about 40 core-minutes more. The whole check is thus about 300
-core-minutes, and a 2-core machine as fast as this one would need at least two and a half hours,
-more than the two hours that a check may take. That is listed in signoff/pending
-(check_two_cores).
+The planted faults took 40.8 core-minutes more in run "CI 7b0e2c0 alone" (36.0 of them the 64
+model runs of compensation_wrong_size) and 45.1 in the release run. The whole check is thus
+about 280 to 315 core-minutes, and a 2-core machine as fast as this one would need 2.3 to 2.6
+hours, more than the two hours that a check may take. That is listed in
+signoff/pending (check_two_cores).
 
 The earlier history: the first check with the model (run "CI 31a6728") took 1860 s, 31 minutes,
 and failed on one ss_cold sample of the model bench (failure note 25). The check first took 30
