@@ -390,6 +390,13 @@ with nothing else on the machine: this machine's speed moves a check's total by 
 and the fifth rests on it. The agree bench's transistor half repeats the convert deck (about 40
 core-minutes), but benches share no results, so it stays.
 
+The check of the last code commit, run "CI d35f97d" (`.ci/run` in a fresh clone of d35f97d with
+the shared lock beside it, 2026-12-26), took 2688 s (44.8 minutes) and ended the same way, lock
+passed, with every figure of both configurations equal to run "CI 7b0e2c0 alone"; d35f97d
+changed only time-outs and documents. Its core time was 156.7 core-minutes for the converter's
+benches and 61.2 for the levels runs, 217.9 in all, 31.5 % below run "CI ac835a6", and 38.3 for
+the faults.
+
 The planted faults took 40.8 core-minutes more in run "CI 7b0e2c0 alone" (36.0 of them the 64
 model runs of compensation_wrong_size) and 45.1 in the release run. The whole check is thus
 about 280 to 315 core-minutes, and a 2-core machine as fast as this one would need 2.3 to 2.6
