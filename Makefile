@@ -106,12 +106,12 @@ $(PACKAGES): | $(BUILD)
 
 # ---- Use -------------------------------------------------------------------------------------
 
-# signoff's summary line holds some forty figures; the table after it gives each input's code
-# against the code that it should read, and the power.
+# signoff's summary line holds some fifty figures; the table after it gives each input's code
+# against the code that it should read, and the power, from the bench's transcript.
 convert: all $(PACKAGES)
 	signoff sim signoff/hutsar.toml convert --corner tt --out $(BUILD)/convert
 	@echo "== five acceptance inputs at tt (schematic comparator and track-and-hold, extracted array)"
-	@python3 tools/convert_table.py $(BUILD)/convert/spec/convert/tt/run.log
+	@python3 tools/convert_table.py $(BUILD)/convert/spec/convert/tt/command.log
 
 test: $(MODEL) $(PACKAGES)
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -135,8 +135,8 @@ model-levels: all $(PACKAGES)
 	    --out $(BUILD)/model_levels
 
 # Each block's shortest bench at the six crossings of benches/crossings.toml, then the levels
-# bench and one whole-converter run at the two crossings with the least margin in the first
-# stage (WORST_CROSSINGS, chosen from its recorded run in the README).
+# bench and one whole-converter run, with the model beside it, at the two crossings with the
+# least margin in the first stage (WORST_CROSSINGS, chosen from its recorded run in the README).
 CROSSINGS       := ss_cold_hv,ff_hot_lv,tt_cold,tt_hot,ss_cold_bcs,ff_hot_wcs
 WORST_CROSSINGS := ff_hot_lv,ss_cold_bcs
 crossings: all $(PACKAGES)
@@ -148,8 +148,9 @@ crossings: all $(PACKAGES)
 	    --out $(BUILD)/crossings/worst > $(BUILD)/crossings/worst.log 2>&1 || status=1; \
 	cat $(BUILD)/crossings/worst.log; exit $$status
 
-# Fixed-seed mismatch at tt: the levels bench under seeds 1 to 4 and the whole converter at
-# the five acceptance inputs under seeds 1 and 2, each with its nominal run beside it.
+# Fixed-seed mismatch at tt: the levels bench under seeds 1 to 4, and the whole converter and
+# the model from the same sample's block runs at the five acceptance inputs under seeds 1 and
+# 2, each with its nominal run beside it.
 mismatch: all $(PACKAGES)
 	mkdir -p $(BUILD)/mismatch
 	signoff sim signoff/hutsar_array.toml levels --corner tt --samples 4 -j 5 \

@@ -5,7 +5,7 @@
 * The deck that includes this sets tclk and nconv, the number of conversions, and drives
 * vin_src (V) with source Vin: conversion k tracks from t0 + (k-1)*tc to th + (k-1)*tc. The
 * input of each conversion is read from vin_src while it is tracked, and its code is compared
-* by the post script with the code whose range holds that input.
+* by the bench's script with the code whose range holds that input.
 
 .include $ROOT/spice/hutsar_comp.spice
 .include $ROOT/spice/hutsar_adc.spice

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------------------
 
 """Run by signoff as a command bench, once for each corner and sample: `ramp` for the bench
-model, `agree` for the bench agree and `levels` for the bench model_levels."""
+model, `convert` for the bench convert and `levels` for the bench model_levels."""
 
 import os
 import subprocess
@@ -111,12 +111,26 @@ def simulate(deck, name, options=()):
     # An analysis that stops on its time step leaves the rest of the control script running.
     if "timestep too small" in messages.lower():
         raise StepTooSmall(f"{name}.sp failed: a transient stopped with timestep too small")
-    errors = [line for line in messages.splitlines() + transcript.splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if status != 0 or errors:
-        reason = errors[0].strip() if errors else f"exit status {status}"
+    reason = failure(transcript, messages) or (f"exit status {status}" if status != 0 else None)
+    if reason:
         raise BenchError(f"{name}.sp failed: {reason}")
     return transcript
+
+
+# ngspice only warns of these and goes on with the last element of a vector, a vector without
+# data or no initial condition. signoff voids a deck bench's run on them, and so does this.
+VOIDING_WARNINGS = ("warning from checkvalid", "warning: upper limit", "warning: lower limit",
+                    "warning : ic on non-existent node")
+
+
+def failure(transcript, messages):
+    """The first line of a deck's run that voids it: an error, a failed measure or a warning
+    that leaves a wrong value behind."""
+    for line in messages.splitlines() + transcript.splitlines():
+        text = line.strip().lower()
+        if text.startswith("error") or text.startswith(VOIDING_WARNINGS):
+            return line.strip()
+    return None
 
 
 def figures(transcript, names):
@@ -243,36 +257,66 @@ def write_parameters(path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ramp", "agree", "levels"):
-        raise BenchError("usage: model_bench.py ramp|agree|levels")
-    folder = Path(environment("SIGNOFF_DIR"))
-    parameters = folder / "model.params"
-    write_parameters(parameters)
+# ---- Model runs ----------------------------------------------------------------------------------
 
-    if argv[1] == "ramp":
-        inputs, codes = measure.read_ramp(run_program(parameters, "ramp", folder / "ramp.txt"))
-        result = measure.ramp_linearity(inputs, codes)
-        for name, value in measure.linearity_figures(result):
-            print(measure.format_figure(name, value))
-    elif argv[1] == "agree":
-        inputs, transistor = measure.read_conversions(simulate("benches/convert.sp", "convert"))
-        (folder / "inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
-        _, model = measure.read_conversions(run_program(parameters, "inputs", folder / "codes.txt",
-                                                        f"+inputs={folder / 'inputs.txt'}"))
-        for index, (value, ours) in enumerate(zip(transistor, model), 1):
-            print(measure.format_figure(f"transistor_code{index}", value))
-            print(measure.format_figure(f"model_code{index}", ours))
-        print(measure.format_figure("code_diff_lsb", measure.code_error(transistor, model)))
-    else:
-        model = measure.read_levels(run_program(parameters, "levels", folder / "levels.txt"))
-        transistor = measure.read_levels(simulate("benches/levels.sp", "levels"))
-        for index, (value, ours) in enumerate(zip(transistor, model), 1):
-            print(measure.format_figure(f"transistor_level{index}_mv", value * 1000))
-            print(measure.format_figure(f"model_level{index}_mv", ours * 1000))
-        difference = (model - transistor) / (measure.VREF / measure.CODES)
-        print(measure.format_figure("level_diff_lsb", float(np.abs(difference).max())))
-        print(measure.format_figure("level_diff_transition", int(np.abs(difference).argmax()) + 1))
+def convert_deck_figures(transcript, conversions):
+    """The convert deck's own figures, in the order that it prints them."""
+    names = [name for index in range(1, conversions + 1)
+             for name in (f"code{index}", f"input{index}_mv", f"held{index}_error_mv")]
+    names += ["held_pedestal_mv", "held_pedestal_span_mv", "conversions", "power_uw"]
+    names += [name for index in range(1, measure.BITS + 1)
+              for name in (f"last_trial{index}_mv", f"unit{index}_before_mv",
+                           f"unit{index}_after_mv")]
+    found = figures(transcript, names)
+    return [(name, found[name]) for name in names]
+
+
+def ramp_figures(folder, parameters):
+    write_parameters(parameters)
+    inputs, codes = measure.read_ramp(run_program(parameters, "ramp", folder / "ramp.txt"))
+    return measure.linearity_figures(measure.ramp_linearity(inputs, codes))
+
+
+def convert_figures(folder, parameters):
+    """The convert deck's figures and its code error, then the model's codes for the deck's
+    inputs against the transistors' codes."""
+    transcript = simulate("benches/convert.sp", "convert")
+    inputs, transistor = measure.read_conversions(transcript)
+    expected = [measure.expected_code(value) for value in inputs]
+    result = convert_deck_figures(transcript, len(inputs))
+    result.append(("code_error_lsb", measure.code_error(expected, transistor)))
+
+    write_parameters(parameters)
+    (folder / "inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
+    _, model = measure.read_conversions(run_program(parameters, "inputs", folder / "codes.txt",
+                                                    f"+inputs={folder / 'inputs.txt'}"))
+    for index, (value, ours) in enumerate(zip(transistor, model), 1):
+        result += [(f"transistor_code{index}", value), (f"model_code{index}", ours)]
+    return result + [("code_diff_lsb", measure.code_error(transistor, model))]
+
+
+def level_figures(folder, parameters):
+    write_parameters(parameters)
+    model = measure.read_levels(run_program(parameters, "levels", folder / "levels.txt"))
+    transistor = measure.read_levels(simulate("benches/levels.sp", "levels"))
+    result = []
+    for index, (value, ours) in enumerate(zip(transistor, model), 1):
+        result += [(f"transistor_level{index}_mv", value * 1000),
+                   (f"model_level{index}_mv", ours * 1000)]
+    difference = (model - transistor) / (measure.VREF / measure.CODES)
+    return result + [("level_diff_lsb", float(np.abs(difference).max())),
+                     ("level_diff_transition", int(np.abs(difference).argmax()) + 1)]
+
+
+MODES = {"ramp": ramp_figures, "convert": convert_figures, "levels": level_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(f"usage: model_bench.py {'|'.join(MODES)}")
+    folder = Path(environment("SIGNOFF_DIR"))
+    for name, value in MODES[argv[1]](folder, folder / "model.params"):
+        print(measure.format_figure(name, value))
     return 0
 
 

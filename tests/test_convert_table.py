@@ -26,6 +26,12 @@ def test_rows_of_a_known_run():
     assert lines[6] == "largest code error 1 LSB, power 34.5 uW"
 
 
+def test_rows_of_a_command_transcript():
+    lines = convert_table.table((CASES / "convert_tt_command.log").read_text()).splitlines()
+    assert [line.split()[1] for line in lines[1:6]] == ["2", "16", "32", "47", "62"]
+    assert lines[6] == "largest code error 1 LSB, power 37.2 uW"
+
+
 def test_code_low_reads_negative():
     text = (CASES / "codes_tt.log").read_text().replace("code1 = 2", "code1 = 1")
     rows = convert_table.table(text).splitlines()

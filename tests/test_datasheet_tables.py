@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet_tables  # noqa: E402
+import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -45,16 +46,41 @@ def test_replace_without_markers_fails():
         datasheet_tables.replace(MARKED, "power", ["new table"], "CI x")
 
 
+def convert_runs(folder, corners, text):
+    for corner in corners:
+        run = folder / "spec" / "convert" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+
+
 def test_trial_levels_of_a_known_run(tmp_path):
-    folder = tmp_path / "spec" / "convert" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text((CASES / "codes_tt.log").read_text())
+    convert_runs(tmp_path, ["tt"], (CASES / "convert_tt_command.log").read_text())
     rows = datasheet_tables.trials(tmp_path)
     assert rows[4:10] == ["   * - trial", "     - level (mV)", "     - nominal (mV)",
                           "     - unit before (mV)", "     - unit after (mV)", "   * - 1"]
-    assert "     - 400" in rows and "     - 787.5" in rows
+    assert rows[10:12] == ["     - 402.15", "     - 400"]
+    assert "     - 787.5" in rows
+
+
+def test_codes_of_a_known_run(tmp_path):
+    convert_runs(tmp_path, datasheet_tables.CORNERS,
+                 (CASES / "convert_tt_command.log").read_text())
+    rows = datasheet_tables.codes(tmp_path)
+    assert rows[8:12] == ["   * - tt", "     - 2 16 32 47 61", "     - 2 16 32 47 62",
+                          "     - 2 16 32 47 61"]
+    assert len(rows) == 8 + 4 * len(datasheet_tables.CORNERS)
+
+
+def test_codes_without_the_model_fail(tmp_path):
+    text = (CASES / "convert_tt_command.log").read_text().replace("model_code3 = 32\n", "")
+    convert_runs(tmp_path, datasheet_tables.CORNERS, text)
+    with pytest.raises(measure.MeasureError, match="model_code3"):
+        datasheet_tables.codes(tmp_path)
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.trials(tmp_path)
+    convert_runs(tmp_path, ["tt", "ss_cold"], (CASES / "convert_tt_command.log").read_text())
+    with pytest.raises(datasheet_tables.TableError, match="ss_hot"):
+        datasheet_tables.codes(tmp_path)

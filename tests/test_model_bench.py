@@ -3,14 +3,19 @@
 # ------------------------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tools")]
 
+import measure                                    # noqa: E402
 import model_bench as bench                       # noqa: E402
 
 SLOT = 45e-9
@@ -104,3 +109,106 @@ def test_release_charge_is_the_matrix_times_the_voltages():
     assert charges["n1"] == pytest.approx(15e-15 * -0.1 + -3e-15 * -0.002)
     assert charges["x"] == pytest.approx(-336e-15 * 0.8)
     assert charges["t3"] == 0.0
+
+
+# ---- Convert bench -----------------------------------------------------------------------------
+
+MODEL_CODES = [2, 16, 32, 47, 61]
+
+
+def deck_without(name):
+    return "\n".join(line for line in (CASES / "codes_tt.log").read_text().splitlines()
+                     if not line.startswith(f"{name} ="))
+
+
+def model_transcript(inputs):
+    lines = []
+    for index, (value, code) in enumerate(zip(inputs, MODEL_CODES), 1):
+        lines += [f"input{index}_mv = {value * 1000:.6f}", f"code{index} = {code}"]
+    return "\n".join(lines + [f"conversions = {len(MODEL_CODES)}"]) + "\n"
+
+
+@pytest.fixture
+def offline(monkeypatch, tmp_path):
+    """The convert bench with the deck's transcript from a case and the model's codes fixed."""
+    def program(parameters, mode, out, *extra):
+        assert mode == "inputs" and extra == (f"+inputs={tmp_path / 'inputs.txt'}",)
+        return model_transcript(np.loadtxt(tmp_path / "inputs.txt"))
+
+    deck = {"text": (CASES / "codes_tt.log").read_text()}
+    monkeypatch.setattr(bench, "simulate", lambda path, name: deck["text"])
+    monkeypatch.setattr(bench, "write_parameters", lambda path: None)
+    monkeypatch.setattr(bench, "run_program", program)
+    return deck
+
+
+def test_convert_prints_the_deck_then_the_model(offline, tmp_path):
+    found = bench.convert_figures(tmp_path, tmp_path / "model.params")
+    names = [name for name, _ in found]
+    assert names[:6] == ["code1", "input1_mv", "held1_error_mv", "code2", "input2_mv",
+                         "held2_error_mv"]
+    assert names[15:19] == ["held_pedestal_mv", "held_pedestal_span_mv", "conversions",
+                            "power_uw"]
+    assert names[19:22] == ["last_trial1_mv", "unit1_before_mv", "unit1_after_mv"]
+    assert names[36:40] == ["unit6_after_mv", "code_error_lsb", "transistor_code1",
+                            "model_code1"]
+    assert names[-1] == "code_diff_lsb" and len(names) == 49
+    values = dict(found)
+    assert values["power_uw"] == pytest.approx(34.4695)
+    assert values["held1_error_mv"] == pytest.approx(3.52927)
+    assert values["code_error_lsb"] == 1 and values["code_diff_lsb"] == 1
+    assert [values[f"transistor_code{index}"] for index in range(1, 6)] == [2, 16, 32, 48, 62]
+    assert [values[f"model_code{index}"] for index in range(1, 6)] == MODEL_CODES
+
+
+def test_convert_output_reads_as_the_deck_did(offline, tmp_path):
+    text = "\n".join(measure.format_figure(name, value)
+                     for name, value in bench.convert_figures(tmp_path, tmp_path / "model.params"))
+    deck = (CASES / "codes_tt.log").read_text()
+    assert measure.read_conversions(text) == measure.read_conversions(deck)
+    assert "code4 = 48\n" in text and "conversions = 5\n" in text
+
+
+@pytest.mark.parametrize("name", ["held3_error_mv", "held_pedestal_span_mv", "power_uw",
+                                  "last_trial6_mv", "unit6_after_mv"])
+def test_a_figure_missing_from_the_deck_fails(offline, tmp_path, name):
+    offline["text"] = deck_without(name)
+    with pytest.raises(measure.MeasureError, match=name):
+        bench.convert_figures(tmp_path, tmp_path / "model.params")
+
+
+def test_a_missing_figure_fails_the_run(tmp_path):
+    programs, folder = tmp_path / "bin", tmp_path / "run"
+    programs.mkdir()
+    folder.mkdir()
+    (tmp_path / "deck.log").write_text(deck_without("unit4_before_mv"))
+    (programs / "ngspice").write_text(f"#!/bin/sh\ncat {tmp_path / 'deck.log'}\n")
+    (programs / "ngspice").chmod(0o755)
+    (tmp_path / "cells.spice").write_text(".subckt hutsar_th a b\n.ends\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    environment = os.environ | {"PATH": f"{programs}:{os.environ['PATH']}",
+                                "SIGNOFF_DIR": str(folder),
+                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                                "SIGNOFF_HEADER": str(tmp_path / "header.spice")}
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py"), "convert"],
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "unit4_before_mv" in result.stderr
+    assert (folder / "convert.sp").is_file()
+
+
+# ---- Voided runs -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  held  find(AT) : out of interval",
+    "Warning: upper limit 5 should be 1",
+    "Warning from checkvalid: vector v(xadc.x) is not available or has zero length.",
+    "Warning : IC on non-existent node - x, ignored"])
+def test_a_voiding_message_fails(line):
+    assert bench.failure("code1 = 2\n", f"Note: something\n{line}\n") == line
+    assert bench.failure(f"code1 = 2\n  {line}\n", "") == line
+
+
+def test_a_clean_run_passes():
+    assert bench.failure((CASES / "codes_tt.log").read_text(), "Warning: gmin stepping\n") is None

@@ -3,7 +3,7 @@
 # convert_table.py    Codes and power of one convert run, as a table
 # ------------------------------------------------------------------------------------------
 
-"""Run: python3 tools/convert_table.py build/convert/spec/convert/tt/run.log"""
+"""Run: python3 tools/convert_table.py build/convert/spec/convert/tt/command.log"""
 
 import sys
 from pathlib import Path
@@ -27,7 +27,7 @@ def table(text, vref=measure.VREF):
 
 def main(argv):
     if len(argv) != 2:
-        raise measure.MeasureError("usage: convert_table.py RUN_LOG")
+        raise measure.MeasureError("usage: convert_table.py COMMAND_LOG")
     print(table(measure.transcript(argv[1])))
     return 0
 

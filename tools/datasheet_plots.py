@@ -111,7 +111,7 @@ def transfer(converter_run, out, run_name):
                label="model, tt, sample 1")
     error.step(inputs * 1000, codes - ideal, where="post", color="black", lw=0.6)
     for corner in CORNERS:
-        log = converter_run / "spec" / "convert" / corner / "run.log"
+        log = converter_run / "spec" / "convert" / corner / "command.log"
         conversion_inputs, conversion_codes = measure.read_conversions(measure.transcript(log))
         conversion_inputs = np.asarray(conversion_inputs)
         whole.plot(conversion_inputs * 1000, conversion_codes, "o", ms=5, mfc="none",

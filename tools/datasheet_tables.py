@@ -118,10 +118,9 @@ def levels(array, extra):
 def codes(converter):
     body = []
     for corner in CORNERS:
-        inputs, transistor = measure.read_conversions(
-            log(converter / "spec" / "convert" / corner / "run.log"))
-        agree = log(converter / "spec" / "agree" / corner / "command.log")
-        model = [int(figure(agree, f"model_code{index}")) for index in range(1, 6)]
+        text = log(converter / "spec" / "convert" / corner / "command.log")
+        inputs, transistor = measure.read_conversions(text)
+        model = [int(figure(text, f"model_code{index}")) for index in range(1, len(inputs) + 1)]
         expected = [measure.expected_code(value) for value in inputs]
         body.append([corner, " ".join(map(str, expected)), " ".join(map(str, transistor)),
                      " ".join(map(str, model))])
@@ -131,7 +130,7 @@ def codes(converter):
 # ---- Trial levels ---------------------------------------------------------------------------
 
 def trials(converter):
-    text = log(converter / "spec" / "convert" / "tt" / "run.log")
+    text = log(converter / "spec" / "convert" / "tt" / "command.log")
     vref = measure.VREF * 1000
     body = []
     for index in range(1, 7):
@@ -148,7 +147,7 @@ def trials(converter):
 def power(converter):
     body = []
     for corner in CORNERS:
-        total = figure(log(converter / "spec" / "convert" / corner / "run.log"), "power_uw")
+        total = figure(log(converter / "spec" / "convert" / corner / "command.log"), "power_uw")
         samples = sorted((converter / "spec" / "offset").glob(f"{corner}_vcm_0.5_sample_*"))
         if len(samples) != 16:
             raise TableError(f"{len(samples)} offset samples at {corner} and 500 mV, not 16")

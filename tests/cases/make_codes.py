@@ -3,13 +3,16 @@
 # make_codes.py    Conversion transcripts with known code errors
 # ------------------------------------------------------------------------------------------
 
-"""codes_tt.log is the transcript of the convert bench at tt (the measurement part, from the
+"""codes_tt.log is the transcript of the convert deck at tt (the measurement part, from the
 first line after the transient), whose codes 48 and 62 lie one above the acceptance codes 47
 and 61. This script writes its variants into the folder given:
   codes_exact.log    codes 47 and 61, so no code error
   codes_one_off.log  exact, with code2 one high and code5 written as 6.1e1: error 1
   codes_nonint.log   exact, with code3 = 32.5
   codes_cut.log      exact, cut before its count of conversions
+convert_tt_command.log, which this script does not write, is what the convert bench printed
+at tt, deck and model together (`signoff sim signoff/hutsar.toml convert --corner tt`,
+2026-12-27, before the preamplifier's output catches).
 Run: python3 tests/cases/make_codes.py tests/cases"""
 
 import sys
