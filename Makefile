@@ -141,7 +141,7 @@ CROSSINGS       := ss_cold_hv,ff_hot_lv,tt_cold,tt_hot,ss_cold_bcs,ff_hot_wcs
 WORST_CROSSINGS := ff_hot_lv,ss_cold_bcs
 crossings: all $(PACKAGES)
 	mkdir -p $(BUILD)/crossings
-	signoff sim benches/crossings.toml array drift decision offset --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml array drift track decision offset --corner $(CROSSINGS) \
 	    -j $(CORES) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.log 2>&1; \
 	status=$$?; cat $(BUILD)/crossings/blocks.log; \
 	signoff sim benches/crossings.toml levels convert --corner $(WORST_CROSSINGS) -j 4 \

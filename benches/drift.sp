@@ -1,184 +1,141 @@
-Hutsar held input drift, tracking, pedestal and generated level drift
+Hutsar held input and generated level over whole conversions
 * ------------------------------------------------------------------------------------------
-* drift.sp    Hold drift, track settling, pedestal and level drift
+* drift.sp    Hold drift in conversion and level drift
 * ------------------------------------------------------------------------------------------
 
-* ---- Supply --------------------------------------------------------------------------------
+.include $ROOT/spice/hutsar_comp.spice
+.include $ROOT/spice/hutsar_adc.spice
+
+* ---- Supplies and reference ----------------------------------------------------------------
 Vsupply  vdd_src  0        {vdd}
 Rsupply  vdd_src  vdd      0.5
 * The supply is decoupled on chip. Without it the operating point of the comparator's latch
 * can fail to converge.
 XCdec    vdd      0        cap_cmim w=50u l=50u m=1
-
-* ==== Track-and-hold ========================================================================
-
-* Four copies of the track-and-hold run side by side, so that their tests end while the array
-* still holds its stack: holding 0 V, holding 0.8 V, and two that each track three levels.
-* Run one after another on one copy, the tests took 4.87 us, and the idle array more than half
-* of the run's time.
-
-* ---- Holds ---------------------------------------------------------------------------------
-* Both hold from 100 ns for the rest of the run, and their inputs step to the far rail 10 ns
-* into the hold.
-Vtrack_low  track_low_src  0  pwl(0 {vdd} 100n {vdd} 100.2n 0)
-Rtrack_low  track_low_src  track_low  100
-Vin_low     vin_low_src    0  pwl(0 0 110n 0 111n 0.8)
-Rin_low     vin_low_src    vin_low    5k
-
-Vtrack_high track_high_src 0  pwl(0 {vdd} 100n {vdd} 100.2n 0)
-Rtrack_high track_high_src track_high 100
-Vin_high    vin_high_src   0  pwl(0 0.8 110n 0.8 111n 0)
-Rin_high    vin_high_src   vin_high   5k
-
-* ---- Level tracks --------------------------------------------------------------------------
-* Each level takes 430 ns: the far rail tracked for 150 ns and held for 15 ns, then the level
-* tracked for 250 ns and held for 15 ns. The input moves to the level 5 ns before its track
-* starts and to the next far rail 10 ns into the hold. Levels up to 0.5 V are reached from
-* 0.8 V and the higher ones from 0 V, so that each is reached across the weaker half of the
-* switch. Level tracks end at 415, 845 and 1275 ns.
-Vtrack_a    track_a_src    0  pwl(
-+ 0        {vdd}    150n     {vdd}    150.2n   0        165n     0        165.2n   {vdd}
-+ 415n     {vdd}    415.2n   0        430n     0        430.2n   {vdd}    580n     {vdd}
-+ 580.2n   0        595n     0        595.2n   {vdd}    845n     {vdd}    845.2n   0
-+ 860n     0        860.2n   {vdd}    1010n    {vdd}    1010.2n  0        1025n    0
-+ 1025.2n  {vdd}    1275n    {vdd}    1275.2n  0 )
-Rtrack_a    track_a_src    track_a    100
-Vin_a       vin_a_src      0  pwl(
-+ 0        0.8      160n     0.8      161n     0.0125   425n     0.0125   426n     0.8
-+ 590n     0.8      591n     0.2      855n     0.2      856n     0.8      1020n    0.8
-+ 1021n    0.4 )
-Rin_a       vin_a_src      vin_a      5k
-
-Vtrack_b    track_b_src    0  pwl(
-+ 0        {vdd}    150n     {vdd}    150.2n   0        165n     0        165.2n   {vdd}
-+ 415n     {vdd}    415.2n   0        430n     0        430.2n   {vdd}    580n     {vdd}
-+ 580.2n   0        595n     0        595.2n   {vdd}    845n     {vdd}    845.2n   0
-+ 860n     0        860.2n   {vdd}    1010n    {vdd}    1010.2n  0        1025n    0
-+ 1025.2n  {vdd}    1275n    {vdd}    1275.2n  0 )
-Rtrack_b    track_b_src    track_b    100
-Vin_b       vin_b_src      0  pwl(
-+ 0        0.8      160n     0.8      161n     0.5      425n     0.5      426n     0
-+ 590n     0        591n     0.6      855n     0.6      856n     0        1020n    0
-+ 1021n    0.7875 )
-Rin_b       vin_b_src      vin_b      5k
-
-* ---- Track-and-holds and their loads -------------------------------------------------------
-* The comparator's positive input (preamplifier gate pairs) is taken as 30 fF.
-Xth_low     vin_low   vh_low   track_low   vdd  0  hutsar_th
-XCinp_low   vh_low    0        cparasitic C=30f
-Xth_high    vin_high  vh_high  track_high  vdd  0  hutsar_th
-XCinp_high  vh_high   0        cparasitic C=30f
-Xth_a       vin_a     vh_a     track_a     vdd  0  hutsar_th
-XCinp_a     vh_a      0        cparasitic C=30f
-Xth_b       vin_b     vh_b     track_b     vdd  0  hutsar_th
-XCinp_b     vh_b      0        cparasitic C=30f
-
-* ==== Array =================================================================================
-
-* ---- Reference, clock and decisions --------------------------------------------------------
-* One conversion keeps every bit. The clock stops low after its 17th pulse, which starts
-* cycle 15, so the six-unit stack of the last trial is then held for the rest of the run.
-.param tclk = 62.5n
 Vref     vref_src 0        {vref}
 Rref     vref_src vref     200
-Vclk     clk_src  0        pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk} 17)
+
+* ---- Clock and reset -----------------------------------------------------------------------
+* Conversion k starts its cycle 0 at start_k. Two clock sources in series: the first stops low
+* after the edge that starts cycle 15 of conversion 1, which is so held for 1 us after the
+* hold; the second runs conversions 2 to 4 and stops low in cycle 15 of conversion 4, which
+* then holds its six-unit stack.
+.param tclk = 62.5n
+.param start1 = {tclk}
+.param start2 = {22*tclk}
+.param start3 = {start2 + 16*tclk}
+.param start4 = {start2 + 32*tclk}
+Vclk1    clk_src  clk_mid  pulse(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk} 17)
+Vclk2    clk_mid  0        pulse(0 {vdd} {start2} 0.2n 0.2n {tclk/2 - 0.2n} {tclk} 48)
 Rclk     clk_src  clk      50
 Vrst     rst_src  0        pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 0.2n} {vdd})
 Rrst     rst_src  rst_n    1k
-Vcmp     cmp_src  0        {vdd}
-Rcmp     cmp_src  cmp      1k
 
-* ---- Array and sequencer -------------------------------------------------------------------
-.include array_sequencer.inc
+* ---- Input ---------------------------------------------------------------------------------
+* Conversion 1 tracks 0 V from 0.8 V and sees the input go to 0.8 V 10 ns into its hold;
+* conversion 2 tracks 0.8 V from there and holds it; conversion 3 holds 793.75 mV; conversion
+* 4 tracks 0.8 V and sees the input go to 0 V 10 ns into its hold. The source resistance is
+* the largest allowed (5 kohm).
+Vin      vin_src  0        pwl(
++ 0                 0.8       {start1}          0.8       {start1 + 1n}     0
++ {start1 + 4*tclk + 10n} 0   {start1 + 4*tclk + 11n}     0.8
++ {start3}          0.8       {start3 + 1n}     0.79375   {start4}          0.79375
++ {start4 + 1n}     0.8       {start4 + 4*tclk + 10n}     0.8
++ {start4 + 4*tclk + 11n}     0 )
+Rin      vin_src  vin      5k
 
-* Steps of at most 0.5 ns, as in the conversion benches: drift, tracking and pedestal figures
-* moved by under 0.01 mV at every corner, in a third of the time (failure note 19).
-.tran 0.1n 2090n 0 0.5n
+* ---- Converter -----------------------------------------------------------------------------
+Xadc     vin vref clk rst_n d5 d4 d3 d2 d1 d0 eoc vdd 0 hutsar_adc
+Cd5      d5       0        10f
+Cd4      d4       0        10f
+Cd3      d3       0        10f
+Cd2      d2       0        10f
+Cd1      d1       0        10f
+Cd0      d0       0        10f
+Ceoc     eoc      0        10f
+
+.csparam tclk = {tclk}
+.csparam start1 = {start1}
+.csparam start2 = {start2}
+.csparam start3 = {start3}
+.csparam start4 = {start4}
+* Steps of at most 1 ns, as in the convert bench.
+.tran 0.1n {start4 + 15*tclk + 1.02u} 0 1n
 
 .control
 set num_threads=1
-save v(vh_low) v(vh_high) v(vh_a) v(vh_b)
-+ v(vin_low_src) v(vin_high_src) v(vin_a_src) v(vin_b_src) v(x)
+save v(xadc.vh) v(xadc.x) v(vin_src)
 run
 
-* ==== Track-and-hold ========================================================================
-
-* ---- Hold drift ----------------------------------------------------------------------------
-* Drift runs from 5 ns into the hold, before the input step, to 1 us later. One copy is held
-* near 0 V with the input at 0.8 V, the other near 0.8 V with the input at 0 V.
+* ---- Held input ----------------------------------------------------------------------------
+* Each conversion's held input is read 5 ns into its hold, after the pedestal, and against it
+* 1 ns before each of the six strobes. Conversions 1 and 4, whose input goes to the far rail,
+* are also read 1 us after that first reading. Each input is read 0.5 ns before the hold to
+* give its track error.
 let failed = 0
-let drift = vector(2)
+let starts = vector(4)
+let starts[0] = start1
+let starts[1] = start2
+let starts[2] = start3
+let starts[3] = start4
+let drift = vector(4)
 let k = 0
-foreach side low high
-  let held_start = -9
-  let held_stop = -9
-  meas tran held_start find v(vh_{$side}) at=105n
-  meas tran held_stop find v(vh_{$side}) at=1105n
-  if held_start < -8 or held_stop < -8
+foreach case low_far top below_top high_far
+  let start = starts[k]
+  let hold = start + 4*tclk
+  let first = hold + 5n
+  let held = -9
+  meas tran held find v(xadc.vh) at=$&first
+  if held < -8
     let failed = failed + 1
   end
-  let drift[k] = abs(held_stop - held_start)*1000
+  let worst = 0
+  let j = 0
+  repeat 7
+    let read = start + (5 + 2*j)*tclk - 1n
+    if j = 6
+      let read = first + 1u
+    end
+    if j < 6 or k = 0 or k = 3
+      let later = -9
+      meas tran later find v(xadc.vh) at=$&read
+      if later < -8
+        let failed = failed + 1
+      end
+      let moved = abs(later - held)*1000
+      if moved > worst
+        let worst = moved
+      end
+    end
+    let j = j + 1
+  end
+  let drift[k] = worst
+  echo "hold_drift_{$case}_mv = $&worst"
+  let before = hold - 0.5n
+  let tracked = -9
+  let input = -9
+  meas tran tracked find v(xadc.vh) at=$&before
+  meas tran input find v(vin_src) at=$&before
+  if tracked < -8 or input < -8
+    let failed = failed + 1
+  end
+  let miss = abs(tracked - input)*1000
+  echo "track_error_{$case}_mv = $&miss"
   let k = k + 1
 end
 if failed = 0
-  let low = drift[0]
-  let high = drift[1]
   let worst = vecmax(drift)
-  echo "hold_drift_low_mv = $&low"
-  echo "hold_drift_high_mv = $&high"
   echo "hold_drift_mv = $&worst"
 end
 
-* ---- Tracking and pedestal -----------------------------------------------------------------
-* Each level is tracked for 250 ns after a full-scale step. The error is read as TRACK starts
-* to fall, and the pedestal is VH 5 ns into the hold less VH 0.5 ns before TRACK falls.
-* The two holds add pedestals at 0 V and 0.8 V, read before their input steps.
-let failed = 0
-compose track_ends values 100n 100n 415n 845n 1275n 415n 845n 1275n
-let pedestal = vector(8)
-let error = vector(6)
-let n = 0
-foreach copy low high a a a b b b
-  let stop = track_ends[n]
-  let before = stop - 0.5n
-  let after = stop + 5n
-  let tracked = -9
-  let settled = -9
-  let held = -9
-  let input = -9
-  meas tran tracked find v(vh_{$copy}) at=$&before
-  meas tran settled find v(vh_{$copy}) at=$&stop
-  meas tran held find v(vh_{$copy}) at=$&after
-  meas tran input find v(vin_{$copy}_src) at=$&stop
-  if tracked < -8 or settled < -8 or held < -8 or input < -8
-    let failed = failed + 1
-  end
-  let step = (held - tracked)*1000
-  let miss = abs(settled - input)*1000
-  let pedestal[n] = step
-  if n > 1
-    let error[n - 2] = miss
-  end
-  echo "level $&input V: pedestal $&step mV, track error $&miss mV"
-  let n = n + 1
-end
-if failed = 0
-  let span = vecmax(pedestal) - vecmin(pedestal)
-  let worst = vecmax(error)
-  echo "pedestal_span_mv = $&span"
-  echo "track_error_mv = $&worst"
-end
-
-* ==== Array =================================================================================
-
 * ---- Level drift, six units stacked for 1 us -----------------------------------------------
-* The stack is read 10 ns after cycle 15 starts and 1 us later.
-let begin = 17*62.5n + 10n
+* Conversion 4 keeps every bit. Its stack is read 10 ns after cycle 15 starts and 1 us later.
+let begin = start4 + 15*tclk + 10n
 let end = begin + 1u
 let stack_begin = -9
 let stack_end = -9
-meas tran stack_begin find v(x) at=$&begin
-meas tran stack_end find v(x) at=$&end
+meas tran stack_begin find v(xadc.x) at=$&begin
+meas tran stack_end find v(xadc.x) at=$&end
 if stack_begin > -8 and stack_end > -8
   let level_drift = abs(stack_end - stack_begin)*1000
   let level_mv = stack_begin*1000
