@@ -29,19 +29,24 @@ both tails at the top of the range} 1440 -420 0 0 0.2 0.2 {}
 T {MD1, MM1, MD2, MM2: weak inversion keeps B1 and B2 low
 for PMOS headroom at 12.5 mV, 16 um2 for matching} 700 500 0 0 0.2 0.2 {}
 T {MTN: tail 3x the reference
-(7.5 uA)} 1880 260 0 0 0.2 0.2 {}
+(7.5 uA)} 2200 260 0 0 0.2 0.2 {}
 T {MN1, MN2: 6 um2 for 2.2 mV
 pair sigma, W/L 24 for
-weak inversion} 1990 60 0 0 0.2 0.2 {}
+weak inversion} 2310 60 0 0 0.2 0.2 {}
 T {RLP, RLN: gain 6 at ss_cold
-with 3.75 uA a side} 1880 -380 0 0 0.2 0.2 {}
+with 3.75 uA a side} 2200 -380 0 0 0.2 0.2 {}
 T {CWP, CWN: input wires
 CWB1, CWB2: fold wires
-CWOP, CWON: output wires} 1880 320 0 0 0.2 0.2 {}
+CWOP, CWON: output wires} 2200 320 0 0 0.2 0.2 {}
+T {MCP, MCN: hold each output within about a threshold
+of the gate that pulls it down, so an NMOS input
+driven far from balance stays in saturation and its
+channel charge stays off VH; off near balance;
+4 um by 0.15 um for 2.7 mV of hold drift at ff_hot} 2200 -500 0 0 0.2 0.2 {}
 C {ipin.sym} 600 -60 0 0 {name=p1 lab=INP}
 C {ipin.sym} 600 -20 0 0 {name=p2 lab=INN}
-C {opin.sym} 2100 -230 0 0 {name=p3 lab=OUTP}
-C {opin.sym} 2100 0 0 0 {name=p4 lab=OUTN}
+C {opin.sym} 2420 -230 0 0 {name=p3 lab=OUTP}
+C {opin.sym} 2420 0 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -100 -100 0 0 {name=p5 lab=EN}
 C {iopin.sym} -100 -520 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -100 480 0 1 {name=p7 lab=VSS}
@@ -202,7 +207,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RLN
+C {sg13g2_pr/rppd.sym} 2140 -300 0 0 {name=RLN
 w=0.5e-6
 l=150e-6
 model=rppd
@@ -217,7 +222,7 @@ ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 100 0 0 {name=MN1
 l=0.5u
 w=12u
 ng=2
@@ -225,7 +230,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1560 100 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 100 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 100 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1680 160 0 0 {name=l20 sig_type=std_logic lab=TN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MTN
 l=2u
@@ -237,9 +242,25 @@ spiceprefix=X}
 C {lab_pin.sym} 1640 300 0 0 {name=l21 sig_type=std_logic lab=NB}
 C {sg13g2_pr/cap_cpara.sym} 1560 -150 0 1 {name=CWOP model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1560 -100 3 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1880 -150 0 0 {name=CWON model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1880 -100 3 0 {name=l23 sig_type=std_logic lab=VSS}
-N -100 -520 1820 -520 {lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 2200 -150 0 0 {name=CWON model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 -100 3 0 {name=l23 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MCP
+l=0.15u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -300 0 0 {name=MCN
+l=0.15u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1880 -300 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2060 -300 0 1 {name=l25 sig_type=std_logic lab=VSS}
+N -100 -520 2140 -520 {lab=VDD}
 N -100 480 1720 480 {lab=VSS}
 N 20 -160 20 -190 {lab=VDD}
 N 20 -40 20 -10 {lab=VSS}
@@ -303,8 +324,8 @@ N 1420 -290 1420 -340 {lab=TP}
 N 1420 -260 1480 -260 {lab=VDD}
 N 1380 -260 1340 -260 {lab=VR}
 N 1420 -230 1420 480 {lab=VSS}
-N 600 -60 1780 -60 {lab=INP}
-N 1780 -60 1780 100 {lab=INP}
+N 600 -60 2100 -60 {lab=INP}
+N 2100 -60 2100 100 {lab=INP}
 N 600 -20 1660 -20 {lab=INN}
 N 1660 -20 1660 100 {lab=INN}
 N 640 -80 640 -60 {lab=INP}
@@ -332,14 +353,14 @@ N 1220 130 1220 110 {lab=B2}
 N 1220 110 1140 110 {lab=B2}
 N 1220 190 1220 210 {lab=VSS}
 N 1620 -330 1620 -520 {lab=VDD}
-N 1820 -330 1820 -520 {lab=VDD}
+N 2140 -330 2140 -520 {lab=VDD}
 N 1620 100 1560 100 {lab=VSS}
-N 1820 100 1880 100 {lab=VSS}
+N 2140 100 2200 100 {lab=VSS}
 N 1620 -270 1620 70 {lab=OUTP}
-N 1820 -270 1820 70 {lab=OUTN}
+N 2140 -270 2140 70 {lab=OUTN}
 N 1620 130 1620 160 {lab=TN}
-N 1620 160 1820 160 {lab=TN}
-N 1820 160 1820 130 {lab=TN}
+N 1620 160 2140 160 {lab=TN}
+N 2140 160 2140 130 {lab=TN}
 N 1720 300 1720 330 {lab=VSS}
 N 1720 330 1720 480 {lab=VSS}
 N 1720 160 1720 270 {lab=TN}
@@ -347,13 +368,23 @@ N 1680 300 1640 300 {lab=NB}
 N 680 270 680 60 {lab=OUTP}
 N 680 60 1620 60 {lab=OUTP}
 N 1360 270 1360 230 {lab=OUTN}
-N 1360 230 1960 230 {lab=OUTN}
-N 1960 230 1960 0 {lab=OUTN}
-N 1620 -230 2100 -230 {lab=OUTP}
-N 1820 0 2100 0 {lab=OUTN}
+N 1360 230 2280 230 {lab=OUTN}
+N 2280 230 2280 0 {lab=OUTN}
+N 1620 -230 2420 -230 {lab=OUTP}
+N 2140 0 2420 0 {lab=OUTN}
 N 1560 -180 1560 -200 {lab=OUTP}
 N 1560 -200 1620 -200 {lab=OUTP}
 N 1560 -120 1560 -100 {lab=VSS}
-N 1880 -180 1880 -200 {lab=OUTN}
-N 1880 -200 1820 -200 {lab=OUTN}
-N 1880 -120 1880 -100 {lab=VSS}
+N 2200 -180 2200 -200 {lab=OUTN}
+N 2200 -200 2140 -200 {lab=OUTN}
+N 2200 -120 2200 -100 {lab=VSS}
+N 1820 -330 1820 -520 {lab=VDD}
+N 1820 -270 1820 -230 {lab=OUTP}
+N 1820 -300 1880 -300 {lab=VSS}
+N 1660 -20 1780 -20 {lab=INN}
+N 1780 -300 1780 -20 {lab=INN}
+N 2000 -330 2000 -520 {lab=VDD}
+N 2000 -270 2000 -250 {lab=OUTN}
+N 2000 -250 2140 -250 {lab=OUTN}
+N 2000 -300 2060 -300 {lab=VSS}
+N 1960 -300 1960 -60 {lab=INP}

@@ -331,3 +331,25 @@ plan. No requirement was eased. The findings are listed below.
        caught.
      - sequencer bench
      - Open; no such fault was run.
+
+7. Findings in conversion
+=========================
+
+Reading the held input before each strobe of a real conversion found the fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 26 30
+
+   * - #
+     - severity
+     - failing case and fix
+     - test or run
+     - status
+   * - 30
+     - serious
+     - An NMOS input driven far from balance entered triode, and its channel charge moved the
+       held input 6.1 mV with X at ff_hot. Output catches keep it saturated (failure note 31).
+     - drift bench (row hold_drift), track bench
+     - Fixed: hold_drift 2.72 mV at ff_hot (`signoff sim`, 2026-12-27).
+

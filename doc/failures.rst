@@ -470,3 +470,41 @@ of the offset bench, 16 samples), and the decision time 1.25 to 1.80 ns against 
 by about 5 ps). At the six crossings (run "crossings latch") the offset sigma is at most 2.75 mV at the
 three levels and 2.05 to 2.49 mV at 1.08 V and 787.5 mV, where ff devices, wcs passives and
 125 C give the 2.49 mV; the decision time is 1.33 to 1.62 ns.
+
+31. The comparator pulled the held input 6.1 mV over a conversion at ff_hot
+============================================================================
+
+The drift bench loaded each track-and-hold copy with 30 fF in place of the comparator and read
+the held input once, 1 us into the hold, so X never reached it; it gave 4.09 mV at ff_hot. Read
+before each strobe of a real conversion at ff_hot (drift bench in whole conversions), the held
+input moved by 6.10 mV with VIN held at 800 mV and by 6.04 mV at 793.75 mV, over the 6 mV of
+the row hold_drift. With the track-and-hold and the comparator alone and X stepped through the
+six all-ones trial levels, the movement was 6.14 mV, and 0.29 mV with 30 fF in place of the
+comparator.
+
+The cause was the preamplifier's NMOS input on the held input's side. At the first trial X is
+400 mV below a held input of 800 mV, the pair is steered fully and its output, which also
+carries the folded PMOS tail, falls to the tail node (0.26 V at ff_hot, 1.32 V). That device
+then sits in triode with its whole channel formed. As X climbs towards the held input the tail
+node rises by 0.34 V and the channel empties onto the 4 pF hold capacitor. A bench clamp that
+kept the output above 0.6 V cut the movement to 1.3 mV. The same channel charge, drawn as the
+tails come up one clock before the hold, left the track error after a full-scale step through
+5 kohm at 1.17 to 1.98 mV (track bench with the comparator enabled as the sequencer enables it).
+
+Variants, each with the track-and-hold, the comparator and X stepped as in a conversion: a
+diode clamp between the two outputs 4.96 mV, since it does not hold up their common level;
+catch devices MCP and MCN (an NMOS from VDD to each output, its gate on the input that pulls
+that output down) of 2, 3, 4 and 8 um at 0.13 um 3.47, 3.13, 2.91 and 2.52 mV at 800 mV, with
+the movement at mid-range inputs growing with their width (at 300 mV 1.74 mV without them,
+1.94 to 2.59 mV with them). A larger hold capacitor was not taken: scaled from the time constant of the 4 pF
+runs, 6 pF would leave about 6 mV of track error after a full-scale step at ss_cold (an
+estimate, not simulated). The catches of 4 um at 0.13 um stopped the decision bench at ss_cold with
+"timestep too small" at its first case, which 2 um, 8 um and 4 um at 0.15 um ran through.
+
+The preamplifier now has MCP and MCN of 4 um by 0.15 um. Each sits off near balance, so the
+gain at balance moved by under 1 % (3.53 to 3.49 at the crossing of ff devices, 125 C and
+1.08 V, the lowest), and each adds about 10 fF of gate to its input. Figures of the mended
+design are in the README's results and the datasheet. On the drift bench at ff_hot the held
+input moves by at most 2.72 mV (`signoff sim`, 2026-12-27). With the comparator enabled before
+the hold the track error is 0.76, 1.01, 0.96 and 0.42 mV at tt, ss_cold, ss_hot and ff_hot,
+so the row track_settling, which the specification does not set, is still listed at ss_cold.
