@@ -38,11 +38,12 @@ with 3.75 uA a side} 2200 -380 0 0 0.2 0.2 {}
 T {CWP, CWN: input wires
 CWB1, CWB2: fold wires
 CWOP, CWON: output wires} 2200 320 0 0 0.2 0.2 {}
-T {MCP, MCN: hold each output within about a threshold
-of the gate that pulls it down, so an NMOS input
-driven far from balance stays in saturation and its
-channel charge stays off VH; off near balance;
-4 um by 0.15 um for 2.7 mV of hold drift at ff_hot} 2200 -500 0 0 0.2 0.2 {}
+T {MCN: holds OUTN within about a threshold of INP,
+so MN1 stays in saturation when INP is far above INN
+and its channel charge stays off the held input
+MCP: loads OUTP alike, gate on INP too, so X sees no
+new gate; both off near balance; 4 um by 0.15 um for
+2.5 mV of hold drift at ff_hot} 2200 -500 0 0 0.2 0.2 {}
 C {ipin.sym} 600 -60 0 0 {name=p1 lab=INP}
 C {ipin.sym} 600 -20 0 0 {name=p2 lab=INN}
 C {opin.sym} 2420 -230 0 0 {name=p3 lab=OUTP}
@@ -381,10 +382,9 @@ N 2200 -120 2200 -100 {lab=VSS}
 N 1820 -330 1820 -520 {lab=VDD}
 N 1820 -270 1820 -230 {lab=OUTP}
 N 1820 -300 1880 -300 {lab=VSS}
-N 1660 -20 1780 -20 {lab=INN}
-N 1780 -300 1780 -20 {lab=INN}
 N 2000 -330 2000 -520 {lab=VDD}
 N 2000 -270 2000 -250 {lab=OUTN}
 N 2000 -250 2140 -250 {lab=OUTN}
 N 2000 -300 2060 -300 {lab=VSS}
 N 1960 -300 1960 -60 {lab=INP}
+N 1780 -300 1780 -60 {lab=INP}

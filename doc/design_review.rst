@@ -349,7 +349,7 @@ Reading the held input before each strobe of a real conversion found the fault b
    * - 30
      - serious
      - An NMOS input driven far from balance entered triode, and its channel charge moved the
-       held input 6.1 mV with X at ff_hot. Output catches keep it saturated (failure note 31).
+       held input 6.1 mV with X at ff_hot. Output catches on the held input keep it saturated.
      - drift bench (row hold_drift), track bench
      - Fixed: hold_drift 2.72 mV at ff_hot (`signoff sim`, 2026-12-27).
 

@@ -493,18 +493,34 @@ tails come up one clock before the hold, left the track error after a full-scale
 
 Variants, each with the track-and-hold, the comparator and X stepped as in a conversion: a
 diode clamp between the two outputs 4.96 mV, since it does not hold up their common level;
-catch devices MCP and MCN (an NMOS from VDD to each output, its gate on the input that pulls
-that output down) of 2, 3, 4 and 8 um at 0.13 um 3.47, 3.13, 2.91 and 2.52 mV at 800 mV, with
-the movement at mid-range inputs growing with their width (at 300 mV 1.74 mV without them,
-1.94 to 2.59 mV with them). A larger hold capacitor was not taken: scaled from the time constant of the 4 pF
-runs, 6 pF would leave about 6 mV of track error after a full-scale step at ss_cold (an
-estimate, not simulated). The catches of 4 um at 0.13 um stopped the decision bench at ss_cold with
-"timestep too small" at its first case, which 2 um, 8 um and 4 um at 0.15 um ran through.
+catch devices (an NMOS from VDD to each output, its gate on the input that pulls that output
+down) of 2, 3, 4 and 8 um at 0.13 um 3.47, 3.13, 2.91 and 2.52 mV at 800 mV; catches whose
+gate follows the tail node through a PMOS level shift 1.0 to 4.2 mV, but where they caught
+enough they cut the preamplifier's gain at ff devices, 1.08 V and 787.5 mV from 3.53 to 2.70.
+A larger hold capacitor was not taken: scaled from the time constant of the 4 pF runs, 6 pF
+would leave about 6 mV of track error after a full-scale step at ss_cold (an estimate, not
+simulated).
 
-The preamplifier now has MCP and MCN of 4 um by 0.15 um. Each sits off near balance, so the
-gain at balance moved by under 1 % (3.53 to 3.49 at the crossing of ff devices, 125 C and
-1.08 V, the lowest), and each adds about 10 fF of gate to its input. Figures of the mended
-design are in the README's results and the datasheet. On the drift bench at ff_hot the held
-input moves by at most 2.72 mV (`signoff sim`, 2026-12-27). With the comparator enabled before
-the hold the track error is 0.76, 1.01, 0.96 and 0.42 mV at tt, ss_cold, ss_hot and ff_hot,
-so the row track_settling, which the specification does not set, is still listed at ss_cold.
+The catches with a gate on X (4 um by 0.15 um) went through a whole check (run "CI 12b6e82"):
+the held input moved by at most 2.72 mV at ff_hot, but the levels bench stopped with
+"timestep too small" at ss_cold at transition 31, and the model's input capacitance at X,
+read at balance, grew by 9 to 12 fF. The catch's overlap to its output is multiplied by the
+preamplifier's gain there, which the transistors' levels, formed near balance from charge set
+with the comparator off, do not see: the model's INL at tt rose from 0.49 to 0.58 LSB (the
+stretch row missed) and its levels moved 0.297 LSB from the transistors' at ss_hot, against
+0.271. Catches of 4 um at 0.13 um had stopped the decision bench at ss_cold on its time step.
+
+The preamplifier now has MCN, which holds OUTN within about a threshold of INP, and MCP on
+OUTP, both 4 um by 0.15 um with their gates on INP, the held input. MCP loads OUTP as MCN
+loads OUTN, so the latch sees matched outputs, and where both conduct a little near balance
+(ff devices, 1.08 V, 787.5 mV) their currents are alike, so they add no offset. X sees no new
+gate: the comparator's load at X is as before (51 fF at balance at that crossing), and with
+transition 31 at ss_cold the levels came within 0.003 mV of those without catches. With the
+track-and-hold and the comparator alone, X stepped as an ideal conversion of each input, the
+held input moves by at most 2.5 mV at ff_hot over inputs from 12.5 to 800 mV (6.1 mV before),
+and by at most 2.2 mV at inputs up to 600 mV (3.2 mV before). Gain at balance moved by
+under 1 % (3.53 to 3.49 at that crossing, the lowest). On the drift bench at ff_hot the held
+input moves by at most 2.90 mV, most of it leakage in the case held near 0 V with VIN at
+0.8 V (`signoff sim`, 2026-12-27). With the comparator enabled before the hold the track
+error is 0.77, 1.01, 0.97 and 0.42 mV at tt, ss_cold, ss_hot and ff_hot, so the row
+track_settling, which the specification does not set, is still listed at ss_cold.
