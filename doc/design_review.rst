@@ -51,7 +51,7 @@ layout.
      - blocking
      - leakage budget 0.5 nA a node, level drift with six units held 1 us
      - drift bench ``level_drift_mv`` (row level_drift, ff_hot)
-     - Met: 2.0 mV at ff_hot, against 6 mV.
+     - Met: 1.40 mV at ff_hot in run "CI b90ec20", against 6 mV.
    * - 5
      - serious
      - drivers open old paths before new ones close (long-L delay and NAND in every driver)
@@ -73,10 +73,12 @@ layout.
    * - 8
      - serious
      - TG with half-size dummies, 4 pF CH, four-clock track window
-     - drift bench ``hold_drift_mv`` (ff_hot), ``track_error_mv`` (own row track_settling)
-     - Met. Hold drift 4.1 mV at ff_hot; the track error after a full-scale step through
-       5 kohm is at most 0.58 mV (ss_cold), since the switch PMOS's well follows VIN while
-       tracking (failure note 11).
+     - drift bench ``hold_drift_mv`` (ff_hot, whole conversions), track bench
+       ``track_error_mv`` (own row track_settling)
+     - Met for the hold drift: 2.90 mV at ff_hot in run "CI b90ec20". With the comparator
+       enabled one clock before the hold, the track error after a full-scale step through
+       5 kohm is 1.01 mV at ss_cold, over the own row's 1 mV and listed, and at most 0.97 mV
+       at the other corners.
    * - 9
      - serious
      - CI time table, 16 samples, short searches
@@ -107,8 +109,9 @@ short.
    boost was sized on that schematic. Status: fixed.
 3. No largest VIN source resistance was given. It is now 5 kohm (README, Ports), the hold
    capacitor is 4 pF, and the acceptance bench drives VIN through 5 kohm with a full-scale step
-   just before each track. The own row track_settling holds the track error after that step
-   within 1 mV at every corner. Status: fixed.
+   just before each track. The own row track_settling holds the track error after that step,
+   with the comparator enabled one clock before the hold, within 1 mV; it is 1.01 mV at ss_cold
+   in run "CI b90ec20" and listed. Status: open at ss_cold.
 
 3. Findings of the linearity review
 ===================================
@@ -350,6 +353,6 @@ Reading the held input before each strobe of a real conversion found the fault b
      - serious
      - An NMOS input driven far from balance entered triode, and its channel charge moved the
        held input 6.1 mV with X at ff_hot. Output catches on the held input keep it saturated.
-     - drift bench (row hold_drift), track bench
-     - Fixed: hold_drift 2.72 mV at ff_hot (`signoff sim`, 2026-12-27).
+     - drift bench (row hold_drift)
+     - Fixed: 2.90 mV (run "CI b90ec20").
 

@@ -30,9 +30,9 @@ PARAMETERS = {
     "offset_sigma": "comparator offset sigma",
     "crossing_offset": "offset sigma at 1.08 V, 787.5 mV (ff_hot column)",
     "decision_time": "decision time at 1 mV overdrive",
-    "hold_drift": "held input drift over 1 us",
+    "hold_drift": "held input movement over a conversion",
     "level_drift": "generated level drift over 1 us",
-    "track_settling": "track error after 250 ns through 5 kohm",
+    "track_settling": "track error after 250 ns through 5 kohm, comparator enabled",
     "power": "power at 1 MS/s",
     "all_ones_levels": "all-ones trial levels, largest error",
     "array_dnl": "array DNL, 63 levels",
@@ -70,6 +70,12 @@ def log(path):
 
 # ---- Characteristics -------------------------------------------------------------------------
 
+def cell(value, row):
+    """A figure as the table prints it, marked where it misses its row's limit."""
+    missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+    return f"{value:.3g}" + (" (over)" if missed else "")
+
+
 def characteristics(converter, array):
     body = []
     for config, folder in ((Path("signoff/hutsar.toml"), converter),
@@ -83,10 +89,10 @@ def characteristics(converter, array):
                 continue
             if name not in figures:
                 raise TableError(f"row {name} has no figure in {folder}")
-            if not row.get("stretch") and status.get(name) != "met":
+            if not row.get("stretch") and status.get(name) not in ("met", "pending"):
                 raise TableError(f"row {name} is {status.get(name)} in {folder}, not met")
             limit = f"{row['max']}" if "max" in row else f">= {row['min']}"
-            cells = [f"{figures[name][c]:.3g}" if c in figures[name] else "" for c in CORNERS]
+            cells = [cell(figures[name][c], row) if c in figures[name] else "" for c in CORNERS]
             kind = "model" if name.startswith("model") or name == "agreement" else \
                 SOURCES[source(folder, row)]
             body.append([PARAMETERS[name], row.get("unit", ""), limit, *cells, kind])

@@ -35,13 +35,14 @@ characteristics at every corner, the linearity, the power and the layout.
 
 ## 2. Results
 
-The rows below come from the run "CI d0be60e": `.ci/run` in a fresh clone of commit d0be60e
-with the shared lock beside it, on 2026-12-26, 4014 s on 8 cores, both configurations at once,
-with the four runs of `make model-levels` (section 4.3) on the same machine for its first hour.
-Both ended SIGNOFF PASS: hutsar_array with DRC, LVS, array_dnl and the layout fault, and hutsar
-with every row of the specification met and its three planted faults caught. Every bench that
-holds the array simulated its extracted netlist (capacitance only); the track-and-hold and the
-comparator are schematics, and the offset bench holds no array. The datasheet gives the
+The rows below come from the run "CI b90ec20": `.ci/run` in a fresh clone of commit b90ec20
+with the shared lock beside it, on 2026-12-27, 3590 s on 8 cores, both configurations at once,
+with one run of the bench model_levels (section 4.3) on the same machine for its first half
+hour. hutsar_array ended SIGNOFF PASS, with DRC, LVS, array_dnl and the layout fault. hutsar
+ended SIGNOFF OPEN: every row of the specification met and its three planted faults caught,
+with the project's own row track_settling listed in signoff/pending. Every bench that holds the
+array simulated its extracted netlist (capacitance only); the track-and-hold and the comparator
+are schematics, and the offset and track benches hold no array. The datasheet gives the
 characteristics by corner, the linearity, the transfer, the power and the crossings of the
 ranges.
 
@@ -59,13 +60,13 @@ the row's bench simulated the extracted array.
 |---|---|---|---|---|---|---|---|---|
 | converts_tt | <= 1 | LSB | 1 |  |  |  | extracted array | met |
 | code_centres | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
-| offset_sigma | <= 4 | mV | 2.71 | 2.643 | 2.588 | 2.525 | schematic | met |
-| decision_time | <= 10 | ns | 1.254 | 1.716 | 1.796 | 1.439 | extracted array | met |
-| hold_drift | <= 6 | mV |  |  |  | 4.093 | extracted array | met |
-| level_drift | <= 6 | mV |  |  |  | 0.8912 | extracted array | met |
+| offset_sigma | <= 4 | mV | 2.486 | 2.442 | 2.315 | 2.287 | schematic | met |
+| decision_time | <= 10 | ns | 1.196 | 1.647 | 1.739 | 1.39 | extracted array | met |
+| hold_drift | <= 6 | mV |  |  |  | 2.902 | extracted array | met |
+| level_drift | <= 6 | mV |  |  |  | 1.397 | extracted array | met |
 | power | <= 60 | uW | 37.18 |  |  |  | extracted array | met |
-| model_dnl | <= 0.5 | LSB | 0.3769 | 0.3737 | 0.3139 | 0.3848 | extracted array | met |
-| model_inl | <= 0.75 | LSB | 0.4914 | 0.4786 | 0.4044 | 0.4494 | extracted array | met |
+| model_dnl | <= 0.5 | LSB | 0.3769 | 0.3737 | 0.3699 | 0.3862 | extracted array | met |
+| model_inl | <= 0.75 | LSB | 0.4619 | 0.4746 | 0.3931 | 0.4307 | extracted array | met |
 | agreement | <= 1 | LSB | 1 | 0 | 1 | 1 | extracted array | met |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | RTL with the model | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | RTL | met |
@@ -73,11 +74,11 @@ the row's bench simulated the extracted array.
 | flow_setup_slack | >= 0 | ns | 4.984 |  |  |  | routed sequencer | met |
 | flow_hold_slack | >= 0 | ns | 0.1311 |  |  |  | routed sequencer | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed sequencer | met |
-| model_inl_stretch | <= 0.5 | LSB | 0.4914 | 0.4786 | 0.4044 | 0.4494 | extracted array | met (stretch, printed only) |
+| model_inl_stretch | <= 0.5 | LSB | 0.4619 | 0.4746 | 0.3931 | 0.4307 | extracted array | met (stretch, printed only) |
 | fast_convert | <= 1 | LSB | 1 |  |  |  | extracted array | met (stretch, printed only) |
-| all_ones_levels | <= 3.125 | mV | 2.151 |  |  |  | extracted array | met |
-| crossing_offset | <= 4 | mV |  |  |  | 2.341 | schematic | met |
-| track_settling | <= 1 | mV | 0.0308 | 0.5811 | 0.1825 | 0.09963 | extracted array | met |
+| all_ones_levels | <= 3.125 | mV | 2.343 |  |  |  | extracted array | met |
+| crossing_offset | <= 4 | mV |  |  |  | 2.476 | schematic | met |
+| track_settling | <= 1 | mV | 0.766 | 1.007 | 0.9741 | 0.4165 | schematic | pending |
 
 ### 2.2 Array rows
 
@@ -86,18 +87,21 @@ bench, judged on the extracted layout.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| array_dnl | <= 0.5 | LSB | 0.2926 | 0.2985 |  | 0.3344 | extracted array | met |
+| array_dnl | <= 0.5 | LSB | 0.2925 | 0.2983 |  | 0.3412 | extracted array | met |
 
-The latch's cross-coupled pairs grew from 2 to 4 um2 and its input pair went from 16 um by 1 um
-to 16 um by 0.5 um (design failure note 30): at ff devices, wcs passives, 125 C and 1.08 V with
-the input at 787.5 mV the latch's own mismatch had set most of the offset, 3.21 mV there. The
-offset sigma at the four corners is now 2.53 to 2.71 mV (2.57 to 2.80 mV in run "CI 9129b96")
-and the row crossing_offset 2.34 mV (2.98 mV), the decision time 1.25 to 1.80 ns (1.29 to
-1.88 ns, where the decision bench still took steps of 0.1 ns, about 5 ps of the change); the
-same draw of mismatch samples is used as in that run. At the six crossings of
-the ranges the offset sigma is at most 2.75 mV and 2.49 mV at that point (datasheet, section
-9), within the aim of 3.2 mV. The items still listed in signoff/pending are the project's own:
-the model's levels at ss_hot (section 4.3) and the check's time on two cores (section 7).
+The preamplifier has two output catches since design failure note 31. Read before each strobe
+of whole conversions, the held input had moved by 6.10 mV at ff_hot with VIN held at 800 mV,
+over the 6 mV of hold_drift: the NMOS input device on its side entered triode when its output
+fell to the tail node, and its channel charge followed X. The earlier drift bench, with 30 fF in
+place of the comparator, had given 4.09 mV. The catches, both gated by the held input, keep that
+device in saturation. The held input now moves by at most 2.90 mV, most of it leakage with the
+input at the far rail, and X carries no new gate, so the array's DNL moved by at most 0.007 LSB
+and the model's parameters at X are unchanged. With the comparator enabled one clock before the
+hold, as the sequencer enables it, the track error after a full-scale step through 5 kohm is
+0.42 to 0.97 mV at three corners and 1.01 mV at ss_cold, over the project's own 1 mV, which the
+specification does not set. The items listed in signoff/pending are the project's own:
+track_settling at ss_cold, the model's levels at ss_hot (section 4.3) and the check's time on
+two cores (section 7).
 
 ## 3. Use
 
@@ -108,10 +112,8 @@ Two commands set up and use the converter on a fresh machine with the kit under 
 | `make convert` | builds the netlists, the array's layout and the sequencer, then converts the five acceptance inputs at the typical corner and ends with a table of each input, its code, the code it should read, and the power |
 | `make check` | builds everything, runs the measurement code's tests, runs `signoff run` on every configuration in signoff/ (both at once), then prints the core time of each bench and signoff/pending |
 
-`make convert` ends with a table like the one below, which it printed in a fresh clone of commit
-6eacbfa with an empty home folder (schematic comparator and track-and-hold, extracted array,
-2026-12-26); the runs "CI 58fb70c", "CI 9129b96" and "CI d0be60e" gave the same codes and
-power at tt (37.18 uW in the last):
+`make convert` ends with a table like the one below, from the tt run of the convert bench in
+run "CI b90ec20" (schematic comparator and track-and-hold, extracted array):
 
 ```
 input (mV)  code  expected  error (LSB)
@@ -170,7 +172,7 @@ corners with their extracted parasitics scaled by 1.11 and 0.89 and a 5 % derate
 late 1.05 (flow/timing.tcl). The clock is constrained at 32 MHz, the 2 MS/s mode, so 16 MHz has
 twice the margin (flow/hutsar_seq.sdc).
 
-In the run "CI d0be60e" the bench made 34,997 checks over its 80 conversions with no failure,
+In the run "CI b90ec20" the bench made 34,997 checks over its 80 conversions with no failure,
 and the reset test read no unknown output in its 100 samples. The routed sequencer has 277 cells
 (4,324 um2 of cells in a 100 um square core) and no routing or antenna violation, with a worst
 setup slack of 4.98 ns (slow corner) and a worst hold slack of 0.131 ns (fast corner) at the 5 %
@@ -183,65 +185,66 @@ bug; `signoff run` applies it to a copy of the project and checks that a passing
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| compensation_wrong_step | hutsar | X's largest compensation capacitor labelled to step node S2 in place of S1 in the schematic, which the layout follows | row all_ones_levels (array bench, tt, extracted array): 96.5 mV against 3.125 mV, with trial levels 2 to 6 about 96 mV high |
-| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array): 1.91 to 2.24 LSB over all 64 runs against 0.5 LSB |
+| compensation_wrong_step | hutsar | X's largest compensation capacitor labelled to step node S2 in place of S1 in the schematic, which the layout follows | row all_ones_levels (array bench, tt, extracted array): 96.2 mV against 3.125 mV, with trial levels 2 to 6 about 96 mV high |
+| compensation_wrong_size | hutsar | X's compensation capacitor to step node S2 drawn at a side of 3.47 um (18.6 fF) in place of 11.08 um (185.8 fF) in the schematic, which the layout follows | row model_dnl (model bench, every corner and sample, parameters from the copy's extracted array): 1.90 to 2.17 LSB over all 64 runs against 0.5 LSB |
 | late_decision | hutsar | the comparator's output taken through a resynchronising flop before the bit register, so that each bit comes a clock late | row sequencer_bench (sequencer bench around the model): 1953 failed checks against 0 |
 | layout_wrong_island | hutsar_array | every pair's top-plate down-wire named after the unit of its column's lower pair, so that six units' upper pairs join their mirror unit's top plate | LVS of hutsar_array |
 
-In the run "CI d0be60e" all four faults were caught, with the figures above from the faulty
-copies (compensation_wrong_size 1.91 to 2.24 LSB there, 1.94 to 2.24 LSB with the latch before
-failure note 30). The converter's three took 1222 s together and the layout's 5 s. signoff
-divides the configuration's processes among its faults, so with six processes the model bench's
-fault runs its 64 runs on two.
+In the run "CI b90ec20" all four faults were caught, with the figures above from the faulty
+copies. The converter's three took 1367 s together and the layout's 5 s. signoff divides the
+configuration's processes among its faults, so with six processes the model bench's fault runs
+its 64 runs on two.
 
 ### 4.3 Model
 
-The model rows at every corner from the run "CI d0be60e", each the worst of 16 fixed-seed
+The model rows at every corner from the run "CI b90ec20", each the worst of 16 fixed-seed
 mismatch samples, with the model's parameters from its block decks at that corner and sample
-(section 5), and the codes of the agree bench, which converts the five acceptance inputs on
-transistors (extracted array) and in the model from its own parameters, without mismatch.
+(section 5), and the codes of the convert bench, which converts the five acceptance inputs on
+transistors (extracted array) and then in the model from its own parameters, without mismatch.
 
 | corner | model DNL (LSB) | model INL (LSB) | transistor codes | model codes |
 |---|---|---|---|---|
-| tt | 0.377 | 0.491 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ss_cold | 0.374 | 0.479 | 2 16 32 47 61 | 2 16 32 47 61 |
-| ss_hot | 0.314 | 0.404 | 2 16 32 47 62 | 2 16 32 47 61 |
-| ff_hot | 0.385 | 0.449 | 2 16 32 48 62 | 2 16 32 47 62 |
+| tt | 0.377 | 0.462 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ss_cold | 0.374 | 0.475 | 2 16 32 47 61 | 2 16 32 47 61 |
+| ss_hot | 0.370 | 0.393 | 2 16 32 47 62 | 2 16 32 47 61 |
+| ff_hot | 0.386 | 0.431 | 2 16 32 48 61 | 2 16 32 47 62 |
 
 The model's DNL and INL lie within the rows' 0.5 and 0.75 LSB everywhere, and its INL within
-the stretch row's 0.5 LSB (0.491 at a tt sample, 0.475 with the latch before failure note
-30). In the model the five inputs convert to their own codes at tt, ss_cold
+the stretch row's 0.5 LSB. The output catches added mismatch draws, so the 16 samples are not
+those of earlier runs. In the model the five inputs convert to their own codes at tt, ss_cold
 and ss_hot, and at ff_hot the code-61 input reads 62. On transistors the code-61 input reads 62
-at three corners and the code-47 input 48 at ff_hot (datasheet, section 5). No code differs by
-more than 1 LSB between the two. One ss_cold sample's array deck (sample 6) stopped on its time
-step and ran again with the trapezoidal rule (failure note 25).
+at tt and ss_hot and the code-47 input 48 at ff_hot (datasheet, section 5). No code differs by
+more than 1 LSB between the two.
 
 The model's 63 forced levels were compared with the levels bench's on transistors (extracted
 array, relative tolerance 1e-4), each from its own parameters at the same corner without
-mismatch, by the bench model_levels of `make model-levels` on the tree of commit d0be60e (run
-"model-levels d0be60e", `signoff sim` one corner a process, 2026-12-26, about 55 minutes a corner
-beside the check of run "CI d0be60e"). Both take the held input at the centre of the code between two transitions. The
-largest differences, model less transistors, are given below.
+mismatch, by the bench model_levels of `make model-levels`. Both take the held input at the
+centre of the code between two transitions. At ss_hot it ran on the netlists of commit b90ec20
+(run "model-levels ss_hot b90ec20", `signoff sim`, 2026-12-27, 45 minutes); the other three
+corners were not run again after the output catches, which put no new gate on X, and their rows
+come from the run "model-levels d0be60e" (2026-12-26). The largest differences, model less
+transistors, are given below.
 
-| corner | largest difference (LSB) | at transition | mean difference (LSB) | rms about the mean (LSB) |
-|---|---|---|---|---|
-| tt | 0.239 | 23 | +0.124 | 0.071 |
-| ss_cold | 0.184 | 17 | +0.070 | 0.068 |
-| ss_hot | 0.271 | 31 | +0.160 | 0.052 |
-| ff_hot | 0.157 | 25 | +0.026 | 0.085 |
+| corner | largest difference (LSB) | at transition | mean difference (LSB) | rms about the mean (LSB) | run |
+|---|---|---|---|---|---|
+| tt | 0.239 | 23 | +0.124 | 0.071 | model-levels d0be60e |
+| ss_cold | 0.184 | 17 | +0.070 | 0.068 | model-levels d0be60e |
+| ss_hot | 0.271 | 31 | +0.162 | 0.050 | model-levels ss_hot b90ec20 |
+| ff_hot | 0.157 | 25 | +0.026 | 0.085 | model-levels d0be60e |
 
-ss_hot misses the 0.25 LSB beyond which a difference is a model fault to mend, as it did with
-the latch before failure note 30 (0.270 LSB in run "model-levels 527f6b2", whose other corners
-were within 0.001 LSB of these) and before the levels bench changed (0.273 LSB in run
-"model-levels aa79186"), and stands in signoff/pending. Most of it is an offset common to
-all levels, which moves no DNL or INL (failure note 23); about the mean the model follows the
-transistors within 0.09 LSB rms at every corner.
+ss_hot misses the 0.25 LSB beyond which a difference is a model fault to mend, as it did before
+the catches (0.271 LSB, mean +0.160, in run "model-levels d0be60e"), and stands in
+signoff/pending. Most of it is an offset common to all levels, which moves no DNL or INL
+(failure note 23); about the mean the model follows the transistors within 0.09 LSB rms at
+every corner. With the first catches of failure note 31, whose gate on X added 9 to 12 fF to
+the model's load there, the same run gave 0.297 LSB.
 
 ### 4.4 Mismatch
 
 `make mismatch` ran the levels bench at tt under seeds 1 to 4, and the whole converter at the
 five acceptance inputs under seeds 1 and 2, each beside its nominal run (run "mismatch",
-2026-12-25, schematic, with the latch before failure notes 27 and 30). The seeds are signoff's fixed sample numbers.
+2026-12-25, schematic, with the latch before failure notes 27 and 30 and the preamplifier
+before its output catches of note 31). The seeds are signoff's fixed sample numbers.
 
 Levels bench at tt (hutsar_array configuration, relative tolerance 1e-3):
 
@@ -273,8 +276,8 @@ The levels bench at tt puts the array's three largest INL errors at transitions 
 8 (+0.251) and 9 (+0.250). `make transitions` converted the centres of the codes on both sides
 of them, 7, 8, 9, 20 and 21, through the whole converter at tt with 5 kohm of source resistance
 (benches/transitions.sp, run "transitions", 2026-12-25, schematic, with the latch before failure
-notes 27 and 30): they read 7, 8, 9, 20 and 21,
-no code error.
+notes 27 and 30 and the preamplifier before note 31): they read 7, 8, 9, 20 and 21, no code
+error.
 
 ## 5. Model
 
@@ -304,9 +307,9 @@ runs four decks and writes the parameter file in the run's folder.
 
 The model bench then converts a ramp from -1 to 65 LSB at 16 points per LSB and prints the
 linearity through tools/measure.py (rows model_dnl, model_inl and model_inl_stretch, 16 samples
-at every corner). The agree bench converts the five acceptance inputs on transistors (the
-convert deck) and in the model from its own parameters, and prints the largest code difference
-(row agreement). A model run took 22 s on average in the run "CI 4c775e3". Where the array
+at every corner). The convert bench converts the five acceptance inputs on transistors (the
+convert deck) and then in the model from its own parameters at the same corner, and prints the
+largest code difference (row agreement). A model run took 46 s on average in the run "CI b90ec20". Where the array
 deck's transient stops on its time step, as Gear integration does now and then at ss_cold, the
 bench runs the deck again with the trapezoidal rule (failure note 25).
 
